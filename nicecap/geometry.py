@@ -1,0 +1,144 @@
+"""Rectangles on the 5 nm grid in integer nanometres, layers by Magic's sky130A names.
+Follows architecture section 4 (geometry.py): no float ever reaches the Tcl."""
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
+
+GRID_NM = 5
+
+# The Magic sky130A layer names the library paints (a subset of the kit's tech file).
+LAYERS = frozenset({
+    "nwell",
+    "ndiff", "pdiff", "nfet", "pfet",
+    "ndc", "pdc",
+    "psd", "nsd", "psc", "nsc",
+    "poly", "pc",
+    "li", "mcon", "m1", "via1", "m2", "via2", "m3",
+})
+
+
+class GridError(ValueError):
+    """A coordinate or size that is not a whole number of 5 nm grid steps."""
+
+
+def nm(value_um):
+    """Micrometres (int, float or decimal text) to integer nanometres on the 5 nm grid.
+
+    The decimal text of the value is used, so 0.15 is exactly 150 nm; a value
+    that is not a multiple of 5 nm is refused, never rounded."""
+    if isinstance(value_um, bool):
+        raise GridError(f"{value_um!r} is not a length in um")
+    try:
+        d = Decimal(str(value_um).strip())
+    except InvalidOperation:
+        raise GridError(f"{value_um!r} is not a length in um") from None
+    if not d.is_finite():
+        raise GridError(f"{value_um!r} is not a finite length in um")
+    n = d * 1000
+    if n != n.to_integral_value():
+        raise GridError(f"{value_um} um is not a whole number of nanometres")
+    n = int(n)
+    if n % GRID_NM:
+        raise GridError(f"{value_um} um = {n} nm is off the {GRID_NM} nm grid")
+    return n
+
+
+def on_grid(n):
+    """Check an integer nanometre coordinate; return it."""
+    if isinstance(n, bool) or not isinstance(n, int):
+        raise GridError(f"{n!r} is not an integer number of nanometres")
+    if n % GRID_NM:
+        raise GridError(f"{n} nm is off the {GRID_NM} nm grid")
+    return n
+
+
+def snap_up(n):
+    """Round an integer nanometre value up to the grid (for derived sizes such as w/2)."""
+    return -((-n) // GRID_NM) * GRID_NM
+
+
+def snap_down(n):
+    return (n // GRID_NM) * GRID_NM
+
+
+@dataclass(frozen=True)
+class Rect:
+    """An axis-aligned rectangle, lower-left (x0, y0) to upper-right (x1, y1), in nm."""
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        for v in (self.x0, self.y0, self.x1, self.y1):
+            on_grid(v)
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise GridError(f"empty or inverted rectangle {self}")
+
+    @property
+    def w(self):
+        return self.x1 - self.x0
+
+    @property
+    def h(self):
+        return self.y1 - self.y0
+
+    def grown(self, d, dy=None):
+        dy = d if dy is None else dy
+        return Rect(self.x0 - d, self.y0 - dy, self.x1 + d, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
+                    max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def bbox(rects):
+    rects = list(rects)
+    if not rects:
+        raise GridError("bounding box of nothing")
+    out = rects[0]
+    for r in rects[1:]:
+        out = out.union(r)
+    return out
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: int = 0          # 0: a plain label; N > 0: port number N
+
+
+@dataclass
+class Cell:
+    """A flat cell: painted rectangles and port labels, written to Magic by magic.py."""
+    name: str
+    shapes: list = field(default_factory=list)      # (layer, Rect), painted in order
+    labels: list = field(default_factory=list)
+
+    def paint(self, layer, rect):
+        if layer not in LAYERS:
+            raise ValueError(f"unknown layer {layer!r} (known: {', '.join(sorted(LAYERS))})")
+        if not isinstance(rect, Rect):
+            raise TypeError(f"paint wants a Rect, got {rect!r}")
+        self.shapes.append((layer, rect))
+        return rect
+
+    def port(self, text, layer, rect):
+        if layer not in LAYERS:
+            raise ValueError(f"unknown layer {layer!r}")
+        if any(lb.text == text for lb in self.labels):
+            raise ValueError(f"port {text!r} labelled twice in {self.name}")
+        n = 1 + sum(1 for lb in self.labels if lb.port)
+        self.labels.append(Label(text, layer, rect, n))
+
+    def bbox(self, layers=None):
+        return bbox(r for lay, r in self.shapes if layers is None or lay in layers)
+
+    @staticmethod
+    def bbox_of(shapes, exclude=()):
+        """Bounding box of (layer, Rect) pairs, leaving out the layers in `exclude`."""
+        return bbox(r for lay, r in shapes if lay not in exclude)

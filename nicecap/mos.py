@@ -1,0 +1,155 @@
+"""A row of MOS fingers with shared diffusion, source/drain contacts up to metal1 and a
+gate bar with poly contacts up to metal1; architecture section 4 (mos.py)."""
+from dataclasses import dataclass
+
+from . import rules as R
+from .geometry import Rect, snap_down, snap_up
+
+KINDS = {
+    # kind: (diffusion, gate, diffusion contact)
+    "n": ("ndiff", "nfet", "ndc"),
+    "p": ("pdiff", "pfet", "pdc"),
+}
+
+# Derived pitches (nm)
+SD_M1_W = R.VIA1_DRAWN          # a source/drain metal1 strip is wide enough to land a via1
+GATE_BAR_GAP = R.PLICON_PDIFF_SPACE   # diffusion edge to the gate bar's poly contacts
+
+
+@dataclass
+class MosRow:
+    """Where a drawn row put its terminals, for the router."""
+    kind: str
+    w_nm: int
+    l_nm: int
+    fingers: int
+    diff: Rect                  # the whole diffusion
+    sd_m1: list                 # metal1 strip on each source/drain, left to right
+    gates: list                 # each gate's poly over the diffusion
+    gate_m1: Rect               # metal1 over the gate bar
+    outline: Rect               # everything the row painted but its n-well
+    dummy_gates: list           # the dummies' poly over the diffusion (none without)
+    dummy_m1: list              # the dummies' gate pads in metal1, left then right
+
+    @property
+    def sources(self):
+        """The even strips (0, 2, ...) of the real fingers: one terminal of every finger."""
+        return self.sd_m1[0::2]
+
+    @property
+    def drains(self):
+        """The odd strips (1, 3, ...): the other terminal."""
+        return self.sd_m1[1::2]
+
+
+def check_size(kind, w_nm, l_nm, fingers):
+    """Refuse a row the kit cannot draw, with a message naming the limit."""
+    if kind not in KINDS:
+        raise ValueError(f"MOS kind must be 'n' or 'p', not {kind!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of 1 or more, not {fingers!r}")
+    if w_nm < R.MOS_W_MIN:
+        raise ValueError(f"finger width {w_nm / 1000:g} um is below the kit minimum "
+                         f"{R.MOS_W_MIN / 1000:g} um")
+    if l_nm < R.MOS_L_MIN:
+        raise ValueError(f"gate length {l_nm / 1000:g} um is below the kit minimum "
+                         f"{R.MOS_L_MIN / 1000:g} um (poly.1a)")
+
+
+def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
+    """Paint a row of `fingers` gates of width w_nm and length l_nm, lower-left of the
+    diffusion at (x0, y0). Gates run upright; all gates join in a poly bar above the
+    diffusion. With dummies, one more gate on the diffusion at each end, its far side
+    strapped in metal1 to the near one and its gate brought to a metal1 pad below the
+    row (the caller ties it off), so the dummy is a shorted, off device. Returns the
+    MosRow."""
+    check_size(kind, w_nm, l_nm, fingers)
+    diff_layer, gate_layer, cont_layer = KINDS[kind]
+    first_shape = len(cell.shapes)
+
+    gap = R.LICON_GATE_SPACE                      # contact to gate, licon.11
+    end = R.DIFF_ENC_LICON_1D                     # diffusion beyond the outer contacts
+    pitch = R.LICON + 2 * gap + l_nm              # contact to contact
+    assert R.LICON + 2 * gap >= R.DIFF_EXT_GATE      # poly.7 between gates
+    assert gap + R.LICON + end >= R.DIFF_EXT_GATE    # poly.7 at the row ends
+
+    nd = 1 if dummies else 0
+    slots = fingers + 2 * nd                      # gates, dummies included
+    cx = [x0 + end + i * pitch for i in range(slots + 1)]   # contact left edges
+    diff = Rect(x0, y0, cx[-1] + R.LICON + end, y0 + w_nm)
+    cell.paint(diff_layer, diff)
+
+    # source/drain contacts, li, mcon and metal1 strips
+    strips = []
+    cy0, cy1 = y0 + R.DIFF_ENC_LICON_1D, y0 + w_nm - R.DIFF_ENC_LICON_1D
+    for c in cx:
+        cell.paint(cont_layer, Rect(c, cy0, c + R.LICON, cy1))
+        cell.paint("li", Rect(c, cy0 - R.LI_ENC_LICON_1D, c + R.LICON, cy1 + R.LI_ENC_LICON_1D))
+        cell.paint("mcon", Rect(c, cy0, c + R.MCON, cy1))
+        side = (SD_M1_W - R.MCON) // 2
+        m1 = Rect(c - side, cy0 - R.M1_ENC_MCON_1D, c + R.MCON + side, cy1 + R.M1_ENC_MCON_1D)
+        cell.paint("m1", m1)
+        strips.append(m1)
+
+    # gates, with an end cap below and a rise into the gate bar above
+    pc0 = y0 + w_nm + GATE_BAR_GAP                # poly contacts' lower edge
+    bar_y0, bar_y1 = pc0 - R.POLY_ENC_LICON_1D, pc0 + R.LICON + R.POLY_ENC_LICON_1D
+    gates, dummy_gates = [], []
+    for i in range(slots):
+        gx = cx[i] + R.LICON + gap
+        g = Rect(gx, y0, gx + l_nm, y0 + w_nm)
+        cell.paint(gate_layer, g)
+        if nd and i in (0, slots - 1):
+            dummy_gates.append(g)
+            cell.paint("poly", Rect(gx, y0 + w_nm, gx + l_nm, y0 + w_nm + R.POLY_EXT_GATE))
+        else:
+            gates.append(g)
+            cell.paint("poly", Rect(gx, y0 - R.POLY_EXT_GATE, gx + l_nm, y0))
+            cell.paint("poly", Rect(gx, y0 + w_nm, gx + l_nm, bar_y0))
+
+    # gate bar: a poly contact strip over all gates, li and metal1 along it
+    mid0 = gates[0].x0 + l_nm // 2
+    mid1 = gates[-1].x0 + l_nm // 2
+    pcx0 = snap_down(mid0 - R.LICON // 2)
+    pcx1 = pcx0 + (mid1 - mid0) + R.LICON
+    pc = Rect(pcx0, pc0, pcx1, pc0 + R.LICON)
+    bar = Rect(pc.x0 - R.POLY_ENC_LICON, bar_y0, pc.x1 + R.POLY_ENC_LICON, bar_y1)
+    gate_m1 = _poly_contact(cell, pc, bar)
+
+    # dummies: the gate down to a poly contact below the row; the far strip to the near one
+    dummy_m1 = []
+    for g, (far, near) in zip(dummy_gates, ((0, 1), (slots, slots - 1))):
+        mid = g.x0 + l_nm // 2
+        dx0 = snap_down(mid - R.LICON // 2)
+        dpc = Rect(dx0, y0 - GATE_BAR_GAP - R.LICON, dx0 + R.LICON, y0 - GATE_BAR_GAP)
+        dpad = Rect(dpc.x0 - R.POLY_ENC_LICON, dpc.y0 - R.POLY_ENC_LICON_1D,
+                    dpc.x1 + R.POLY_ENC_LICON, dpc.y1 + R.POLY_ENC_LICON_1D)
+        cell.paint("poly", Rect(g.x0, dpad.y1, g.x1, y0))
+        dummy_m1.append(_poly_contact(cell, dpc, dpad))
+        a, b = strips[far], strips[near]
+        cell.paint("m1", Rect(min(a.x0, b.x0), a.y0, max(a.x1, b.x1), a.y0 + SD_M1_W))
+
+    if kind == "p":
+        cell.paint("nwell", diff.grown(R.NWELL_ENC_PDIFF))
+
+    outline = cell.bbox_of(cell.shapes[first_shape:], exclude=("nwell",))
+    real = strips[nd:len(strips) - nd]
+    return MosRow(kind, w_nm, l_nm, fingers, diff, real, gates, gate_m1, outline,
+                  dummy_gates, dummy_m1)
+
+
+def _poly_contact(cell, pc, poly):
+    """A poly contact strip `pc` in the poly `poly`, with li and metal1 over it; returns
+    the metal1 (li.5 and m1.5 taken sideways)."""
+    cell.paint("poly", poly)
+    cell.paint("pc", pc)
+    cell.paint("li", Rect(pc.x0 - R.LI_ENC_LICON_1D, pc.y0, pc.x1 + R.LI_ENC_LICON_1D, pc.y1))
+    cell.paint("mcon", pc)
+    m1 = Rect(pc.x0 - R.M1_ENC_MCON_1D, pc.y0 - R.M1_ENC_MCON,
+              pc.x1 + R.M1_ENC_MCON_1D, pc.y1 + R.M1_ENC_MCON)
+    short = -(-R.M1_AREA_NM2 // m1.h) - m1.w       # width missing for m1.6, if any
+    if short > 0:
+        grow = snap_up(-(-short // 2))
+        m1 = m1.grown(grow, 0)
+    cell.paint("m1", m1)
+    return m1

@@ -1,0 +1,96 @@
+"""Transmission-gate switch primitive: nfet_01v8 and pfet_01v8 in parallel between a and b,
+gates en and enb, each device in its own guard ring (p-tap on vss, n-tap on vdd).
+Architecture sections 1 and 3.2 (input and output side switch); issue "Foundation", item 5."""
+from .. import rules as R
+from ..geometry import Cell, Rect, snap_up
+from ..mos import draw_row
+from ..route import VIA1_EXT, VIA1_W, via1, wire
+from . import params as P
+from .guardring import draw_ring
+
+NAME = "tgate"
+SYMBOL = "tgate.sym"
+PARAMS = {
+    "wn_um": ("um", "1"),
+    "wp_um": ("um", "2"),
+    "l_um": ("um", "0.15"),
+    "fingers": ("int", "1"),
+}
+PORTS = ["a", "b", "en", "enb", "vdd", "vss"]
+
+RING_NM = 500           # guard ring width
+RING_GAP = 300          # row outline to the ring's inner edge (difftap.3 and more)
+BUS_W = 300             # the a and b buses in metal2
+WELL_GAP = 500          # nfet ring to the pfet's n-well (difftap.11 and more)
+
+
+def _finger_nm(total_nm, fingers, name):
+    w = total_nm // fingers
+    if w * fingers != total_nm or w % 5:
+        raise P.ParamError(f"{name} / fingers = {total_nm / fingers / 1000:g} um per finger "
+                           f"is off the 5 nm grid")
+    return w
+
+
+def draw(name, **values):
+    p = P.parse(PARAMS, values)
+    f = p["fingers"]
+    wn = _finger_nm(p["wn_nm"], f, "wn_um")
+    wp = _finger_nm(p["wp_nm"], f, "wp_um")
+    cell = Cell(name)
+
+    # the two rows, diffusions on one baseline; the pfet's to the right
+    nrow = draw_row(cell, "n", wn, p["l_nm"], f, 0, 0)
+    n_inner = nrow.outline.grown(RING_GAP)
+    # the gate leaves its ring to the left on metal2: room for a via1 beside the row
+    n_inner = Rect(n_inner.x0 - VIA1_W - 2 * VIA1_EXT - R.M1_SPACE, n_inner.y0,
+                   n_inner.x1, n_inner.y1)
+    px = snap_up(n_inner.x1 + RING_NM + WELL_GAP + R.NWELL_ENC_NTAP + RING_NM + RING_GAP)
+    prow = draw_row(cell, "p", wp, p["l_nm"], f, px, 0)
+    p_inner = prow.outline.grown(RING_GAP)
+    p_inner = Rect(p_inner.x0, p_inner.y0,
+                   p_inner.x1 + VIA1_W + 2 * VIA1_EXT + R.M1_SPACE, p_inner.y1)
+    # both rings the same height
+    top = max(n_inner.y1, p_inner.y1)
+    n_inner = Rect(n_inner.x0, n_inner.y0, n_inner.x1, top)
+    p_inner = Rect(p_inner.x0, p_inner.y0, p_inner.x1, top)
+    n_sides = draw_ring(cell, "ptap", n_inner, RING_NM)
+    p_sides = draw_ring(cell, "ntap", p_inner, RING_NM)
+
+    # metal2 buses: a above the gate bars, b below the rows, both across both rings
+    gate_top = max(nrow.gate_m1.y1, prow.gate_m1.y1)
+    a_y0 = gate_top + VIA1_EXT + R.M2_SPACE + VIA1_EXT
+    a_bus = Rect(n_inner.x0 - RING_NM, a_y0, p_inner.x1 + RING_NM, a_y0 + BUS_W)
+    b_y1 = min(nrow.diff.y0, prow.diff.y0) - R.POLY_EXT_GATE - R.M2_SPACE
+    b_bus = Rect(n_inner.x0 - RING_NM, b_y1 - BUS_W, p_inner.x1 + RING_NM, b_y1)
+    cell.paint("m2", a_bus)
+    cell.paint("m2", b_bus)
+
+    for row in (nrow, prow):
+        vy = row.diff.y0 + (row.w_nm - VIA1_W) // 2 // 5 * 5
+        for m1 in row.drains:               # drains up to a
+            v = via1(cell, m1.x0, vy)
+            wire(cell, "m2", v.grown(0, VIA1_EXT), Rect(v.x0, a_bus.y0, v.x1, a_bus.y1))
+        for m1 in row.sources:              # sources down to b
+            v = via1(cell, m1.x0, vy)
+            wire(cell, "m2", v.grown(0, VIA1_EXT), Rect(v.x0, b_bus.y0, v.x1, b_bus.y1))
+
+    # gates: metal1 bar out to a via1 beside the row, metal2 out through the ring
+    gy = (nrow.gate_m1.y0 + nrow.gate_m1.y1 - VIA1_W) // 2 // 5 * 5
+    vn = via1(cell, nrow.outline.x0 - R.M1_SPACE - VIA1_W - VIA1_EXT, gy, vertical=False)
+    wire(cell, "m1", vn, nrow.gate_m1)
+    en = Rect(n_inner.x0 - RING_NM - BUS_W, gy - VIA1_EXT, vn.x1, gy + VIA1_W + VIA1_EXT)
+    cell.paint("m2", en)
+    gy = (prow.gate_m1.y0 + prow.gate_m1.y1 - VIA1_W) // 2 // 5 * 5
+    vp = via1(cell, prow.outline.x1 + R.M1_SPACE + VIA1_EXT, gy, vertical=False)
+    wire(cell, "m1", prow.gate_m1, vp)
+    enb = Rect(vp.x0, gy - VIA1_EXT, p_inner.x1 + RING_NM + BUS_W, gy + VIA1_W + VIA1_EXT)
+    cell.paint("m2", enb)
+
+    cell.port("a", "m2", a_bus)
+    cell.port("b", "m2", b_bus)
+    cell.port("en", "m2", Rect(en.x0, en.y0, en.x0 + BUS_W, en.y1))
+    cell.port("enb", "m2", Rect(enb.x1 - BUS_W, enb.y0, enb.x1, enb.y1))
+    cell.port("vdd", "m1", p_sides[1])
+    cell.port("vss", "m1", n_sides[1])
+    return cell

@@ -1,0 +1,66 @@
+"""Magic in batch: a good cell is written; a missing output, a refused command, a stop
+before the end, or a missing tool or kit fails the build step (architecture section 4)."""
+import pytest
+
+from nicecap import magic
+from nicecap.__main__ import main
+from nicecap.geometry import Cell, Rect
+from nicecap.magic import MagicError
+
+
+def small():
+    c = Cell("small")
+    c.paint("m1", Rect(0, 0, 1000, 500))
+    c.port("a", "m1", Rect(0, 0, 1000, 500))
+    return c
+
+
+def test_good_cell_is_written(tmp_path):
+    mag = magic.build(small(), tmp_path)
+    text = mag.read_text()
+    assert "<< metal1 >>" in text and "port 1" in text
+
+
+def test_cli_draws_a_primitive(tmp_path):
+    assert main(["build", "tgate", "wn_um=2", "wp_um=4", "fingers=2", "--name", "tg",
+                 "--out", str(tmp_path)]) == 0
+    text = (tmp_path / "tg.mag").read_text()
+    assert "<< nmos >>" in text and "<< pmos >>" in text
+
+
+def test_missing_output_fails(tmp_path, monkeypatch):
+    # a script that runs to its end but never saves the cell
+    monkeypatch.setattr(magic, "tcl_for", lambda cell, out: 'puts "NICECAP-END x"\nquit -noprompt\n')
+    with pytest.raises(MagicError, match="wrote no"):
+        magic.build(small(), tmp_path)
+
+
+def test_refused_command_fails_and_leaves_no_cell(tmp_path, monkeypatch):
+    good = magic.tcl_for
+    monkeypatch.setattr(magic, "tcl_for",
+                        lambda cell, out: good(cell, out).replace("paint m1", "paint nosuchlayer"))
+    with pytest.raises(MagicError, match="refused"):
+        magic.build(small(), tmp_path)
+    assert not (tmp_path / "small.mag").exists()
+
+
+def test_stop_before_the_end_fails(tmp_path, monkeypatch):
+    good = magic.tcl_for
+    monkeypatch.setattr(magic, "tcl_for",
+                        lambda cell, out: good(cell, out).replace("save ", "error boom\nsave "))
+    with pytest.raises(MagicError):
+        magic.build(small(), tmp_path)
+    assert not (tmp_path / "small.mag").exists()
+
+
+def test_missing_magic_or_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MagicError, match="not on PATH"):
+        magic.build(small(), tmp_path)
+    monkeypatch.undo()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MagicError, match="rc file"):
+        magic.build(small(), tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(MagicError, match="PDK_ROOT"):
+        magic.build(small(), tmp_path)

@@ -1,0 +1,37 @@
+"""MOS rows of nicecap.mos: strips, gates and the optional dummy gates at both ends
+(architecture section 4, mos.py)."""
+import pytest
+
+from nicecap.geometry import Cell
+from nicecap.mos import draw_row
+
+
+def test_row_without_dummies():
+    c = Cell("r")
+    r = draw_row(c, "n", 1000, 150, 3)
+    assert len(r.sd_m1) == 4 and len(r.gates) == 3
+    assert r.sources == [r.sd_m1[0], r.sd_m1[2]] and r.drains == [r.sd_m1[1], r.sd_m1[3]]
+    assert r.dummy_gates == [] and r.dummy_m1 == []
+    assert not any(layer == "nwell" for layer, _ in c.shapes)
+    # every gate is W x L on the diffusion, at one pitch
+    assert all(g.h == 1000 and g.w == 150 for g in r.gates)
+    pitches = {b.x0 - a.x0 for a, b in zip(r.gates, r.gates[1:])}
+    assert len(pitches) == 1
+
+
+@pytest.mark.parametrize("kind, fingers", [("n", 1), ("p", 2), ("n", 4)])
+def test_row_with_dummies_at_both_ends(kind, fingers):
+    c = Cell("r")
+    r = draw_row(c, kind, 800, 180, fingers, dummies=True)
+    assert len(r.dummy_gates) == 2 and len(r.dummy_m1) == 2
+    left, right = r.dummy_gates
+    assert left.x1 < min(g.x0 for g in r.gates) and right.x0 > max(g.x1 for g in r.gates)
+    # same size as the real gates, on the same diffusion, at the same pitch
+    allg = [left] + r.gates + [right]
+    assert all(g.h == 800 and g.w == 180 and r.diff.y0 == g.y0 for g in allg)
+    assert len({b.x0 - a.x0 for a, b in zip(allg, allg[1:])}) == 1
+    assert r.diff.x0 < left.x0 and right.x1 < r.diff.x1
+    # the real strips only are handed to the router
+    assert len(r.sd_m1) == fingers + 1
+    assert r.outline.y0 < r.dummy_m1[0].y0
+    assert any(layer == "nwell" for layer, _ in c.shapes) == (kind == "p")

@@ -1,0 +1,50 @@
+v {xschem version=3.4.7 file_version=1.2
+* nicecap transmission-gate switch: nfet_01v8 and pfet_01v8 in parallel between a and b, each in its
+* guard ring; W per finger = w/fingers, m = fingers (architecture sections 1, 4, 5).
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 220 -230 300 -230 {lab=a}
+N 300 -230 300 -30 {lab=a}
+N 220 -30 300 -30 {lab=a}
+N 220 -170 260 -170 {lab=b}
+N 260 -170 260 30 {lab=b}
+N 220 30 260 30 {lab=b}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
+L=\{l_um\}
+W=\{wn_um/fingers\}
+nf=1
+mult=\{fingers\}
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2
+L=\{l_um\}
+W=\{wp_um/fingers\}
+nf=1
+mult=\{fingers\}
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=en}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l3 lab=enb}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 300 -130 0 1 {name=l5 lab=a}
+C {devices/lab_pin.sym} 260 -100 0 1 {name=l6 lab=b}
+C {guardring.sym} 500 0 0 0 {name=gr1 kind=ptap inner_w_um=4 inner_h_um=3 ring_um=0.5}
+C {guardring.sym} 500 -200 0 0 {name=gr2 kind=ntap inner_w_um=4 inner_h_um=3 ring_um=0.5}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 460 -200 0 0 {name=l8 lab=vdd}
+C {devices/iopin.sym} -100 -260 0 1 {name=p1 lab=a}
+C {devices/iopin.sym} -100 -230 0 1 {name=p2 lab=b}
+C {devices/ipin.sym} -100 -200 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -100 -170 0 0 {name=p4 lab=enb}
+C {devices/iopin.sym} -100 -140 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -100 -110 0 1 {name=p6 lab=vss}
+T {tgate: nfet M1 (gate en, body vss) and pfet M2 (gate enb, body vdd) in parallel from a to b.
+Each device is W = w_um/fingers per finger, nf=1, m=fingers.
+gr1: p-tap ring on vss around M1; gr2: n-tap ring on vdd around M2.} -100 -400 0 0 0.3 0.3 {}

@@ -1,0 +1,63 @@
+# nicecap
+
+SKY130 analog layout primitives, and the companding switched-capacitor lossy accumulator
+built from them, for a sensor-interface front end that runs from 1.62 V. The plan is in the
+project's architecture document; the locked specification is in `signoff/*.limits.toml`.
+
+Built so far: the guard ring and the transmission-gate switch, laid out by the library's own
+Python (no kit cell is instanced or copied), drawn in xschem, and through DRC, LVS and
+extraction in sign-off. Everything not yet built or not yet met is listed, with its reason,
+in `signoff/pending`.
+
+## The two commands
+
+    make          # builds every layout and netlist from source into build/, then signs off
+    make test     # the tests, the build, and `signoff run` on every configuration;
+                  # fails when signoff fails, and prints signoff/pending
+
+`make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
+`build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. CI is `bash .ci/run`.
+
+## What it needs
+
+- `signoff`, the sign-off command on this machine: it runs the kit's DRC, LVS with netgen,
+  extraction, the benches and the faults, against the locked limits. Its last line is the
+  verdict, and only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that
+  all that failed is on the pending list, which is not a sign-off).
+- Magic 8.3, xschem 3.4, netgen, ngspice and KLayout on PATH; the sky130A kit in `$PDK_ROOT`;
+  `$PYTHON_EXE` a Python with the klayout module; Python 3.11 with pytest for the tests.
+- xschem wants `$HOME/.xschem` to exist (the Makefile and CI make it).
+
+## Drawing one primitive
+
+From the command line, with the parameter names of the primitive's xschem symbol:
+
+    python -m nicecap build tgate wn_um=2 wp_um=4 l_um=0.15 fingers=2 --name my_tgate
+    python -m nicecap build guardring kind=ntap inner_w_um=6 inner_h_um=4 ring_um=0.5
+
+This writes `build/mag/NAME.mag` (and the Tcl that drew it, `build/mag/NAME.tcl`). A bad
+parameter (a width under the kit minimum, fingers of zero or less, a value that is not a
+number or not on the 5 nm grid, an unknown name) is refused with a message naming it, and
+nothing is written. `python -m nicecap sch xschem/tgate_io.sch` draws the instance that an
+instance schematic places, with the sizes written on its symbol.
+
+From Python:
+
+    from nicecap.primitives import tgate
+    from nicecap.magic import build
+    build(tgate.draw("my_tgate", wn_um="2", wp_um="4", fingers="2"), "build/mag")
+
+| primitive | parameters | ports |
+|---|---|---|
+| `guardring` | kind (ptap, ntap), inner_w_um, inner_h_um, ring_um | tap |
+| `tgate` | wn_um, wp_um (total widths), l_um, fingers | a b en enb vdd vss |
+
+## Layout
+
+    nicecap/      geometry (integer nm, 5 nm grid), rules (the kit's numbers with their rule
+                  names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
+                  vias), primitives/ (one module each), wirecheck (guard-ring stand-in check)
+    xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
+    signoff/      NAME.toml, the locked NAME.limits.toml copies, pending
+    tests/        pytest; tests/cases/ the project's own inputs
+    docs/         the review table and, later, the datasheets
