@@ -40,7 +40,7 @@ PLICON_DIFF_SPACE = 190  # licon.14: poly licon to diff spacing
 LI_W = 170              # li.1: min. li width
 LI_SPACE = 170          # li.3: min. li spacing
 LI_ENC_LICON_1D = 80    # li.5: li enclosure of licon, in one direction
-LI_AREA_NM2 = 56100 * 1000  # li.6: min. li area, 0.0561 um2
+LI_AREA_NM2 = 56100        # li.6: min. li area, 0.0561 um2
 
 # section ct (mcon)
 MCON = 170              # ct.1: mcon size
@@ -51,7 +51,7 @@ M1_W = 140              # m1.1: min. metal1 width
 M1_SPACE = 140          # m1.2: min. metal1 spacing
 M1_ENC_MCON = 30        # m1.4: metal1 enclosure of mcon
 M1_ENC_MCON_1D = 60     # m1.5: metal1 enclosure of mcon, on two adjacent edges
-M1_AREA_NM2 = 83000 * 1000  # m1.6: min. metal1 area, 0.083 um2
+M1_AREA_NM2 = 83000        # m1.6: min. metal1 area, 0.083 um2
 
 # section via
 VIA1 = 150              # via.1a: via size
@@ -63,7 +63,7 @@ VIA1_EXTRA_1D = VIA1_M1_ENC_1D - VIA1_M1_ENC  # metal beyond Magic's via1 in one
 # section m2
 M2_W = 140              # m2.1: min. metal2 width
 M2_SPACE = 140          # m2.2: min. metal2 spacing
-M2_AREA_NM2 = 67600 * 1000  # m2.6: min. metal2 area, 0.0676 um2
+M2_AREA_NM2 = 67600        # m2.6: min. metal2 area, 0.0676 um2
 
 # The devices' own limits: nfet_01v8 and pfet_01v8 from W = 0.42 um (the smallest width
 # the kit's own Magic device generator draws; its models are binned from 0.36 um) and

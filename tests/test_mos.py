@@ -35,3 +35,14 @@ def test_row_with_dummies_at_both_ends(kind, fingers):
     assert len(r.sd_m1) == fingers + 1
     assert r.outline.y0 < r.dummy_m1[0].y0
     assert any(layer == "nwell" for layer, _ in c.shapes) == (kind == "p")
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_gate_pads_meet_metal1_area_and_no_more(fingers):
+    # m1.6: 0.083 um2 = 83000 nm2; a pad grown for it stays within one contact pitch wide
+    c = Cell("r")
+    r = draw_row(c, "n", 1000, 150, fingers, dummies=True)
+    for m1 in [r.gate_m1] + r.dummy_m1:
+        assert m1.w * m1.h >= 83000
+    for m1 in r.dummy_m1 + ([r.gate_m1] if fingers == 1 else []):
+        assert m1.w <= 400
