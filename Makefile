@@ -6,7 +6,7 @@
 
 PYTHON ?= python3
 SHELL := /bin/bash
-XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
+XSCHEM_FLAGS := -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -29,12 +29,14 @@ build: $(MAGS) $(SPICES)
 build/mag/%.mag: xschem/%.sch $(LAYOUT_SRC)
 	$(PYTHON) -m nicecap sch $< --out build/mag
 
-# xschem can exit 0 without a netlist: the rule checks that one was written.
+# xschem can exit 0 without a netlist, or with a symbol it did not find: the rule checks
+# that the subcircuit was written and that no instance "IS MISSING".
 build/spice/%.spice: xschem/%.sch $(SCHEM_SRC)
 	@mkdir -p build/spice "$(HOME)/.xschem"
 	rm -f $@
 	xschem $(XSCHEM_FLAGS) -o build/spice -N $*.spice $< > build/spice/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "xschem found no symbol for the above in $<"; rm -f $@; exit 1; }
 
 # One signoff run a configuration, one after another (each spreads over the cores);
 # the wall time of each is printed. A FAIL (exit 1) or ERROR (exit 2) fails the target.

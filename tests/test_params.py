@@ -39,7 +39,7 @@ def test_guardring_limits():
     with pytest.raises(ParamError, match="inner_w_um"):
         guardring.draw("g", inner_w_um="0.365")
     with pytest.raises(ParamError, match="one of"):
-        guardring.draw("g", kind="nokit")
+        guardring.draw("g", kind="pwell")
 
 
 @pytest.mark.parametrize("args", [

@@ -4,8 +4,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=guardring
-format="* guardring @name on @@tap kind=@kind inner_w_um=@inner_w_um inner_h_um=@inner_h_um ring_um=@ring_um"
-lvs_format="* guardring @name on @@tap kind=@kind inner_w_um=@inner_w_um inner_h_um=@inner_h_um ring_um=@ring_um"
+format="* guardring @name on @#0:net_name kind=@kind inner_w_um=@inner_w_um inner_h_um=@inner_h_um ring_um=@ring_um"
+lvs_format="* guardring @name on @#0:net_name kind=@kind inner_w_um=@inner_w_um inner_h_um=@inner_h_um ring_um=@ring_um"
 template="name=gr1 kind=ptap inner_w_um=4 inner_h_um=3 ring_um=0.5"
 }
 V {}

@@ -7,6 +7,9 @@ K {}
 V {}
 S {}
 E {}
+T {tgate: nfet M1 (gate en, body vss) and pfet M2 (gate enb, body vdd) in parallel from a to b.
+Each device is W = w_um/fingers per finger, nf=1, m=fingers.
+gr1: p-tap ring on vss around M1; gr2: n-tap ring on vdd around M2 (the layout sizes each ring to its device).} -100 -400 0 0 0.3 0.3 {}
 N 220 -230 300 -230 {lab=a}
 N 300 -230 300 -30 {lab=a}
 N 220 -30 300 -30 {lab=a}
@@ -45,6 +48,3 @@ C {devices/ipin.sym} -100 -200 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -100 -170 0 0 {name=p4 lab=enb}
 C {devices/iopin.sym} -100 -140 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -100 -110 0 1 {name=p6 lab=vss}
-T {tgate: nfet M1 (gate en, body vss) and pfet M2 (gate enb, body vdd) in parallel from a to b.
-Each device is W = w_um/fingers per finger, nf=1, m=fingers.
-gr1: p-tap ring on vss around M1; gr2: n-tap ring on vdd around M2.} -100 -400 0 0 0.3 0.3 {}

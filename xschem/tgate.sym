@@ -14,19 +14,19 @@ L 4 -40 0 -20 0 {}
 L 4 20 0 40 0 {}
 L 4 -20 -20 -20 20 {}
 L 4 -20 -20 20 20 {}
-L 4 20 20 20 -20 {}
-L 4 20 -20 -20 20 {}
+L 4 20 -20 20 20 {}
+L 4 -20 20 20 -20 {}
 L 4 0 10 0 40 {}
-L 4 0 -20.625 0 -40 {}
+L 4 0 -40 0 -20.625 {}
 L 4 30 20 30 40 {}
 L 4 30 -40 30 -20 {}
-A 4 0 -15.625 5 180 360 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=inout}
 B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=en dir=in}
 B 5 -2.5 -42.5 2.5 -37.5 {name=enb dir=in}
 B 5 27.5 -42.5 32.5 -37.5 {name=vdd dir=inout}
 B 5 27.5 37.5 32.5 42.5 {name=vss dir=inout}
+A 4 0 -15.625 5 180 360 {}
 T {a} -37.5 -12.5 0 0 0.15 0.15 {layer=7}
 T {b} 32.5 -12.5 0 0 0.15 0.15 {layer=7}
 T {en} 5 27.5 0 0 0.15 0.15 {layer=7}

@@ -7,11 +7,12 @@ K {}
 V {}
 S {}
 E {}
+T {tgate_io: signed-off transmission-gate switch, wn 1 um, wp 2 um, l 0.15 um, 1 finger} -120 -200 0 0 0.3 0.3 {}
 N -120 0 -40 0 {lab=a}
 N 40 0 120 0 {lab=b}
 N 0 40 0 120 {lab=en}
-N 0 -40 0 -120 {lab=enb}
-N 30 -40 30 -80 {lab=vdd}
+N 0 -120 0 -40 {lab=enb}
+N 30 -80 30 -40 {lab=vdd}
 N 30 40 30 80 {lab=vss}
 C {tgate.sym} 0 0 0 0 {name=x1 wn_um=1 wp_um=2 l_um=0.15 fingers=1}
 C {devices/iopin.sym} -120 0 0 1 {name=p1 lab=a}
@@ -20,4 +21,3 @@ C {devices/ipin.sym} 0 120 3 0 {name=p3 lab=en}
 C {devices/ipin.sym} 0 -120 1 0 {name=p4 lab=enb}
 C {devices/iopin.sym} 30 -80 3 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 30 80 1 0 {name=p6 lab=vss}
-T {tgate_io: signed-off transmission-gate switch, wn 1 um, wp 2 um, l 0.15 um, 1 finger} -120 -200 0 0 0.3 0.3 {}

@@ -5,9 +5,11 @@ built from them, for a sensor-interface front end that runs from 1.62 V. The pla
 project's architecture document; the locked specification is in `signoff/*.limits.toml`.
 
 Built so far: the guard ring and the transmission-gate switch, laid out by the library's own
-Python (no kit cell is instanced or copied), drawn in xschem, and through DRC, LVS and
-extraction in sign-off. Everything not yet built or not yet met is listed, with its reason,
-in `signoff/pending`.
+Python (no kit cell is instanced or copied) and drawn in xschem. In sign-off the switch
+passes DRC, LVS and extraction; the guard rings pass DRC and extraction, and their LVS
+stays open because signoff refuses a cell with no device (a `tool:` row, with a stand-in
+check, `nicecap/wirecheck.py`). Everything not yet built or not yet met is listed, with its
+reason, in `signoff/pending`.
 
 ## The two commands
 
