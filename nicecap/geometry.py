@@ -134,11 +134,3 @@ class Cell:
             raise ValueError(f"port {text!r} labelled twice in {self.name}")
         n = 1 + sum(1 for lb in self.labels if lb.port)
         self.labels.append(Label(text, layer, rect, n))
-
-    def bbox(self, layers=None):
-        return bbox(r for lay, r in self.shapes if layers is None or lay in layers)
-
-    @staticmethod
-    def bbox_of(shapes, exclude=()):
-        """Bounding box of (layer, Rect) pairs, leaving out the layers in `exclude`."""
-        return bbox(r for lay, r in shapes if lay not in exclude)

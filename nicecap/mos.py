@@ -3,7 +3,7 @@ gate bar with poly contacts up to metal1; architecture section 4 (mos.py)."""
 from dataclasses import dataclass
 
 from . import rules as R
-from .geometry import Rect, snap_down, snap_up
+from .geometry import Rect, bbox, snap_down, snap_up
 
 KINDS = {
     # kind: (diffusion, gate, diffusion contact)
@@ -132,7 +132,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
     if kind == "p":
         cell.paint("nwell", diff.grown(R.NWELL_ENC_PDIFF))
 
-    outline = cell.bbox_of(cell.shapes[first_shape:], exclude=("nwell",))
+    outline = bbox(r for layer, r in cell.shapes[first_shape:] if layer != "nwell")
     real = strips[nd:len(strips) - nd]
     return MosRow(kind, w_nm, l_nm, fingers, diff, real, gates, gate_m1, outline,
                   dummy_gates, dummy_m1)

@@ -2,7 +2,7 @@
 around a given inner box, contacted and strapped in metal1 all round, one port `tap`.
 Architecture section 1 (guard ring) and issue "Foundation", item 4."""
 from .. import rules as R
-from ..geometry import Cell, Rect, nm
+from ..geometry import Cell, Rect
 from . import params as P
 
 NAME = "guardring"
