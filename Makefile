@@ -1,17 +1,10 @@
-# nicecap build: every layout (Python -> Magic) and netlist (xschem -> SPICE) from source,
-# then signoff on every configuration (architecture sections 4, 5 and 7).
-#   make           build everything and run signoff on every configuration
-#   make build     layouts and netlists only (use -j)
-#   make test      pytest, build, signoff on every configuration; fails when signoff fails
-
 PYTHON ?= python3
 SHELL := /bin/bash
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The signed-off cells are those that signoff/primitives.toml lists; each is an instance
-# schematic xschem/CELL.sch.
+# signed-off cells, one instance schematic each
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/primitives.toml', 'rb'))['library']['cells']))")
 MAGS := $(CELLS:%=build/mag/%.mag)
 SPICES := $(CELLS:%=build/spice/%.spice)
@@ -29,17 +22,26 @@ build: $(MAGS) $(SPICES)
 build/mag/%.mag: xschem/%.sch $(LAYOUT_SRC)
 	$(PYTHON) -m nicecap sch $< --out build/mag
 
-# xschem can exit 0 without a netlist, or with a symbol it did not find: the rule checks
-# that the subcircuit was written and that no instance "IS MISSING".
+# xschem can exit 0 without a netlist, or with a symbol it did not find, so the rule
+# also checks for the subcircuit line and for "IS MISSING". On any failure it prints
+# the end of xschem's log, where the reason is.
 build/spice/%.spice: xschem/%.sch $(SCHEM_SRC)
 	@mkdir -p build/spice "$(HOME)/.xschem"
-	rm -f $@
-	xschem $(XSCHEM_FLAGS) -o build/spice -N $*.spice $< > build/spice/$*.xschem.log 2>&1
-	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "xschem found no symbol for the above in $<"; rm -f $@; exit 1; }
+	@rm -f $@
+	@log=build/spice/$*.xschem.log; \
+	xschem $(XSCHEM_FLAGS) -o build/spice -N $*.spice $< > $$log 2>&1; rc=$$?; \
+	why=""; \
+	if [ $$rc -ne 0 ]; then why="xschem exited $$rc on $<"; \
+	elif ! grep -qi '^\.subckt $* ' $@ 2>/dev/null; then why="xschem wrote no subcircuit $* in $@"; \
+	elif grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; why="xschem found no symbol for the above in $<"; \
+	fi; \
+	if [ -n "$$why" ]; then \
+	  echo "$$why; the end of $$log:"; tail -n 15 $$log | sed 's/^/  | /'; \
+	  rm -f $@; exit 1; \
+	fi; \
+	echo "xschem: wrote $@"
 
-# One signoff run a configuration, one after another (each spreads over the cores);
-# the wall time of each is printed. A FAIL (exit 1) or ERROR (exit 2) fails the target.
+# one signoff run a configuration, each spread over the cores
 signoff: build
 	@rc=0; for c in $(CONFIGS); do \
 	  t0=$$(date +%s); \

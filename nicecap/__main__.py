@@ -1,9 +1,3 @@
-"""Command line: draw one primitive with chosen parameters, or the signed-off instance that
-an xschem schematic places, into Magic (architecture section 4; README "Drawing a primitive").
-
-    python -m nicecap build tgate wn_um=2 wp_um=4 [--name CELL] [--out build/mag]
-    python -m nicecap sch xschem/tgate_io.sch [--out build/mag]
-"""
 import argparse
 import re
 import sys
@@ -14,7 +8,7 @@ from .magic import MagicError, build
 from .primitives import BY_NAME, BY_SYMBOL
 from .primitives.params import ParamError
 
-# An xschem instance line: C {symbol} x y rotation flip {attributes}
+# xschem instance: C {symbol} x y rotation flip {attributes}
 INSTANCE_RE = re.compile(r"^C \{([^}]*)\}\s+\S+\s+\S+\s+\S+\s+\S+\s+\{(.*)\}\s*$")
 ATTR_RE = re.compile(r"""(\w+)=("[^"]*"|\S+)""")
 
@@ -54,7 +48,8 @@ def instance_from_sch(path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m nicecap", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m nicecap",
+                                 description="draw nicecap primitives in Magic")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="draw one primitive with chosen parameters")
     b.add_argument("primitive", help=", ".join(sorted(BY_NAME)))

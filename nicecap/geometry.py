@@ -1,11 +1,9 @@
-"""Rectangles on the 5 nm grid in integer nanometres, layers by Magic's sky130A names.
-Follows architecture section 4 (geometry.py): no float ever reaches the Tcl."""
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 
 GRID_NM = 5
 
-# The Magic sky130A layer names the library paints (a subset of the kit's tech file).
+# sky130A layers we paint
 LAYERS = frozenset({
     "nwell",
     "ndiff", "pdiff", "nfet", "pfet",
@@ -23,8 +21,8 @@ class GridError(ValueError):
 def nm(value_um):
     """Micrometres (int, float or decimal text) to integer nanometres on the 5 nm grid.
 
-    The decimal text of the value is used, so 0.15 is exactly 150 nm; a value
-    that is not a multiple of 5 nm is refused, never rounded."""
+    The decimal text is used, so 0.15 is exactly 150 nm. A value off the grid is refused,
+    never rounded."""
     if isinstance(value_um, bool):
         raise GridError(f"{value_um!r} is not a length in um")
     try:
@@ -52,7 +50,7 @@ def on_grid(n):
 
 
 def snap_up(n):
-    """Round an integer nanometre value up to the grid (for derived sizes such as w/2)."""
+    """Round integer nanometres up to the grid (for derived sizes such as w/2)."""
     return -((-n) // GRID_NM) * GRID_NM
 
 

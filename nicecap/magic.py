@@ -1,5 +1,3 @@
-"""Writes one Magic Tcl script per cell and runs Magic in batch on it.
-Follows architecture section 4 (magic.py): integer internal units, no floats in the Tcl."""
 import os
 import re
 import subprocess
@@ -7,10 +5,10 @@ from pathlib import Path
 
 from .geometry import GRID_NM
 
-# Magic's internal unit for sky130A after the kit's magicrc (scalegrid 1 2) is 5 nm.
+# The kit's magicrc sets scalegrid 1 2, so one Magic internal unit is 5 nm.
 UNIT_NM = GRID_NM
 END_MARK = "NICECAP-END"
-# Lines of Magic's output that mean a command was refused although Magic goes on.
+# Magic goes on after refusing a command. Look for these lines in its output.
 ERROR_RE = re.compile(r"^(Unrecognized|Error|Cannot|Can't|Couldn't|No such|"
                       r".*not found|.*invalid|.*illegal)", re.IGNORECASE)
 
@@ -29,7 +27,7 @@ def tcl_for(cell, out_dir="."):
     """The Magic Tcl text that draws `cell` and saves OUT_DIR/NAME.mag."""
     lines = [
         f"# Magic Tcl for cell {cell.name}, written by nicecap.magic; do not edit.",
-        "# Coordinates are Magic internal units of 5 nm (architecture section 4).",
+        "# Coordinates are Magic internal units of 5 nm.",
         "units internal",
         "snap internal",
         "drc off",
@@ -54,8 +52,7 @@ def tcl_for(cell, out_dir="."):
 
 
 def run(tcl_path, log_path=None, cwd=None):
-    """Run Magic in batch on one Tcl script; return its output. Raise MagicError on any
-    refusal, a missing end mark or a non-zero exit."""
+    """Run Magic in batch on one Tcl script; return its output or raise MagicError."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MagicError("PDK_ROOT is not set")

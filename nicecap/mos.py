@@ -1,5 +1,3 @@
-"""A row of MOS fingers with shared diffusion, source/drain contacts up to metal1 and a
-gate bar with poly contacts up to metal1; architecture section 4 (mos.py)."""
 from dataclasses import dataclass
 
 from . import rules as R
@@ -11,7 +9,7 @@ KINDS = {
     "p": ("pdiff", "pfet", "pdc"),
 }
 
-# Derived pitches (nm)
+# derived sizes (nm)
 SD_M1_W = R.VIA1_DRAWN          # a source/drain metal1 strip is wide enough to land a via1
 GATE_BAR_GAP = R.PLICON_PDIFF_SPACE   # diffusion edge to the gate bar's poly contacts
 
@@ -57,12 +55,10 @@ def check_size(kind, w_nm, l_nm, fingers):
 
 
 def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
-    """Paint a row of `fingers` gates of width w_nm and length l_nm, lower-left of the
-    diffusion at (x0, y0). Gates run upright; all gates join in a poly bar above the
-    diffusion. With dummies, one more gate on the diffusion at each end, its far side
-    strapped in metal1 to the near one and its gate brought to a metal1 pad below the
-    row (the caller ties it off), so the dummy is a shorted, off device. Returns the
-    MosRow."""
+    """Paint `fingers` upright gates, diffusion lower-left at (x0, y0); return the MosRow.
+
+    With dummies, one more gate at each end has its two sides strapped in metal1 and its
+    gate brought to a metal1 pad below the row. The caller must tie that pad off."""
     check_size(kind, w_nm, l_nm, fingers)
     diff_layer, gate_layer, cont_layer = KINDS[kind]
     first_shape = len(cell.shapes)
@@ -79,7 +75,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
     diff = Rect(x0, y0, cx[-1] + R.LICON + end, y0 + w_nm)
     cell.paint(diff_layer, diff)
 
-    # source/drain contacts, li, mcon and metal1 strips
+    # source/drain contacts up to metal1
     strips = []
     cy0, cy1 = y0 + R.DIFF_ENC_LICON_1D, y0 + w_nm - R.DIFF_ENC_LICON_1D
     for c in cx:
@@ -91,7 +87,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
         cell.paint("m1", m1)
         strips.append(m1)
 
-    # gates, with an end cap below and a rise into the gate bar above
+    # gates and end caps
     pc0 = y0 + w_nm + GATE_BAR_GAP                # poly contacts' lower edge
     bar_y0, bar_y1 = pc0 - R.POLY_ENC_LICON_1D, pc0 + R.LICON + R.POLY_ENC_LICON_1D
     gates, dummy_gates = [], []
@@ -107,7 +103,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
             cell.paint("poly", Rect(gx, y0 - R.POLY_EXT_GATE, gx + l_nm, y0))
             cell.paint("poly", Rect(gx, y0 + w_nm, gx + l_nm, bar_y0))
 
-    # gate bar: a poly contact strip over all gates, li and metal1 along it
+    # gate bar
     mid0 = gates[0].x0 + l_nm // 2
     mid1 = gates[-1].x0 + l_nm // 2
     pcx0 = snap_down(mid0 - R.LICON // 2)
@@ -116,7 +112,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
     bar = Rect(pc.x0 - R.POLY_ENC_LICON, bar_y0, pc.x1 + R.POLY_ENC_LICON, bar_y1)
     gate_m1 = _poly_contact(cell, pc, bar)
 
-    # dummies: the gate down to a poly contact below the row; the far strip to the near one
+    # dummy gate pads and straps
     dummy_m1 = []
     for g, (far, near) in zip(dummy_gates, ((0, 1), (slots, slots - 1))):
         mid = g.x0 + l_nm // 2
@@ -139,8 +135,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
 
 
 def _poly_contact(cell, pc, poly):
-    """A poly contact strip `pc` in the poly `poly`, with li and metal1 over it; returns
-    the metal1 (li.5 and m1.5 taken sideways)."""
+    """Poly contact `pc` in `poly`, li and metal1 over it (li.5, m1.5 sideways); return m1."""
     cell.paint("poly", poly)
     cell.paint("pc", pc)
     cell.paint("li", Rect(pc.x0 - R.LI_ENC_LICON_1D, pc.y0, pc.x1 + R.LI_ENC_LICON_1D, pc.y1))

@@ -1,16 +1,12 @@
-"""Straps and vias between metal1 and metal2; architecture section 4 (route.py)."""
 from . import rules as R
 from .geometry import Rect
 
-# One via1 as Magic draws it (cut plus the metal1 enclosure of via.4a), square.
-VIA1_W = R.VIA1_DRAWN
-# Metal1 and metal2 run this far beyond Magic's via1 on two opposite sides (via.5a, m2.5).
-VIA1_EXT = R.VIA1_EXTRA_1D
+VIA1_W = R.VIA1_DRAWN           # square, cut plus via.4a enclosure
+VIA1_EXT = R.VIA1_EXTRA_1D      # metal beyond the via1 on two opposite sides (via.5a, m2.5)
 
 
 def via1(cell, x0, y0, vertical=True):
-    """A via1 with lower-left corner (x0, y0), and metal1 and metal2 pads that run
-    VIA1_EXT beyond it upright (vertical=True) or sideways. Returns the via's Rect."""
+    """Paint a via1 at (x0, y0) with metal1 and metal2 pads upright or sideways; return the via."""
     v = Rect(x0, y0, x0 + VIA1_W, y0 + VIA1_W)
     pad = v.grown(0, VIA1_EXT) if vertical else v.grown(VIA1_EXT, 0)
     cell.paint("m1", pad)
@@ -20,8 +16,7 @@ def via1(cell, x0, y0, vertical=True):
 
 
 def wire(cell, layer, a, b):
-    """Paint the bounding box of two rectangles on `layer`: a straight strap between them
-    when they share a row or a column."""
+    """Paint the bounding box of `a` and `b` on `layer`, a strap if they share a row or column."""
     r = a.union(b)
     cell.paint(layer, r)
     return r

@@ -1,9 +1,3 @@
-"""The kit's layout numbers the generators need, in nm, each with its rule name from
-"SkyWater SKY130 PDK periphery rules" (architecture section 4, rules.py)."""
-
-# Where a number is a drawn size of one of Magic's contact types, the note says so:
-# Magic draws via1 as the cut plus its metal1 enclosure (via.1a + 2 via.4a).
-
 # section diff/tap
 DIFF_W = 150            # difftap.1: min. diff or tap width
 DIFF_SPACE = 270        # difftap.3: min. diff/tap spacing
@@ -65,8 +59,7 @@ M2_W = 140              # m2.1: min. metal2 width
 M2_SPACE = 140          # m2.2: min. metal2 spacing
 M2_AREA_NM2 = 67600        # m2.6: min. metal2 area, 0.0676 um2
 
-# The devices' own limits: nfet_01v8 and pfet_01v8 from W = 0.42 um (the smallest width
-# the kit's own Magic device generator draws; its models are binned from 0.36 um) and
-# L = 0.15 um.
+# nfet_01v8 and pfet_01v8 limits. W stops at 0.42 um because the kit's Magic device
+# generator draws nothing narrower, although the models are binned from 0.36 um.
 MOS_W_MIN = 420
 MOS_L_MIN = 150

@@ -1,14 +1,8 @@
-"""Stand-in for signoff's lvs on a cell that holds no device (a guard ring), while signoff
-refuses such a cell (pending rows primitives:lvs:guardring_*, 'tool:'): the extracted
-netlist and the schematic netlist hold the same ports in the same order, neither holds a
-device, and the extracted one has no net but its ports and the substrate."""
 import sys
 from pathlib import Path
 
-# Nodes that Magic's extraction (through signoff extract) gives the substrate.
-SUBSTRATE_NODES = {"0", "untied_substrate", "VSUBS"}
-# Parasitic elements signoff extract writes: wiring capacitance and the substrate's ties.
-PARASITIC = ("C", "R")
+SUBSTRATE_NODES = {"0", "untied_substrate", "VSUBS"}   # as signoff extract names them
+PARASITIC = ("C", "R")          # wiring capacitance and substrate ties
 
 
 class WireCheckError(RuntimeError):
@@ -50,7 +44,10 @@ def subckt(path, name):
 
 
 def compare(extracted, schematic, name):
-    """Problems found between the two netlists of cell NAME; an empty list is a match."""
+    """Problems found between the two netlists of cell NAME; an empty list is a match.
+
+    signoff's lvs refuses a cell without devices, so a guard ring is compared here instead.
+    Both must have the same ports in order, no device, and no net but ports and substrate."""
     xports, xbody = subckt(extracted, name)
     sports, sbody = subckt(schematic, name)
     problems = []

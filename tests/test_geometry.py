@@ -1,4 +1,3 @@
-"""Grid snapping and off-grid refusal of nicecap.geometry (architecture section 4)."""
 import pytest
 
 from nicecap.geometry import GridError, Rect, nm, on_grid
@@ -23,7 +22,7 @@ def test_nm_garbled_refused(um):
 
 
 def test_float_noise_does_not_move_a_value():
-    # 0.1 + 0.05 is 0.15000000000000002 as a float: not a whole number of nm, refused
+    # 0.1 + 0.05 is 0.15000000000000002 as a float, which is not a whole number of nm.
     with pytest.raises(GridError):
         nm(0.1 + 0.05)
 

@@ -1,5 +1,3 @@
-"""Magic in batch: a good cell is written; a missing output, a refused command, a stop
-before the end, or a missing tool or kit fails the build step (architecture section 4)."""
 import pytest
 
 from nicecap import magic
@@ -29,7 +27,7 @@ def test_cli_draws_a_primitive(tmp_path):
 
 
 def test_missing_output_fails(tmp_path, monkeypatch):
-    # a script that runs to its end but never saves the cell
+    # runs to the end, saves nothing
     monkeypatch.setattr(magic, "tcl_for", lambda cell, out: 'puts "NICECAP-END x"\nquit -noprompt\n')
     with pytest.raises(MagicError, match="wrote no"):
         magic.build(small(), tmp_path)

@@ -1,5 +1,3 @@
-"""The Tcl that nicecap.magic writes for a tiny cell, against the committed expected text in
-tests/cases/tiny_cell.tcl (architecture section 4)."""
 from pathlib import Path
 
 from nicecap.geometry import Cell, Rect

@@ -1,5 +1,3 @@
-"""MOS rows of nicecap.mos: strips, gates and the optional dummy gates at both ends
-(architecture section 4, mos.py)."""
 import pytest
 
 from nicecap.geometry import Cell
@@ -13,7 +11,7 @@ def test_row_without_dummies():
     assert r.sources == [r.sd_m1[0], r.sd_m1[2]] and r.drains == [r.sd_m1[1], r.sd_m1[3]]
     assert r.dummy_gates == [] and r.dummy_m1 == []
     assert not any(layer == "nwell" for layer, _ in c.shapes)
-    # every gate is W x L on the diffusion, at one pitch
+    # W x L gates at one pitch
     assert all(g.h == 1000 and g.w == 150 for g in r.gates)
     pitches = {b.x0 - a.x0 for a, b in zip(r.gates, r.gates[1:])}
     assert len(pitches) == 1
@@ -26,12 +24,12 @@ def test_row_with_dummies_at_both_ends(kind, fingers):
     assert len(r.dummy_gates) == 2 and len(r.dummy_m1) == 2
     left, right = r.dummy_gates
     assert left.x1 < min(g.x0 for g in r.gates) and right.x0 > max(g.x1 for g in r.gates)
-    # same size as the real gates, on the same diffusion, at the same pitch
+    # dummies match the real gates
     allg = [left] + r.gates + [right]
     assert all(g.h == 800 and g.w == 180 and r.diff.y0 == g.y0 for g in allg)
     assert len({b.x0 - a.x0 for a, b in zip(allg, allg[1:])}) == 1
     assert r.diff.x0 < left.x0 and right.x1 < r.diff.x1
-    # the real strips only are handed to the router
+    # real strips only
     assert len(r.sd_m1) == fingers + 1
     assert r.outline.y0 < r.dummy_m1[0].y0
     assert any(layer == "nwell" for layer, _ in c.shapes) == (kind == "p")
@@ -39,7 +37,7 @@ def test_row_with_dummies_at_both_ends(kind, fingers):
 
 @pytest.mark.parametrize("fingers", [1, 2])
 def test_gate_pads_meet_metal1_area_and_no_more(fingers):
-    # m1.6: 0.083 um2 = 83000 nm2; a pad grown for it stays within one contact pitch wide
+    # m1.6 asks 83000 nm2. A pad grown for it must stay within one contact pitch.
     c = Cell("r")
     r = draw_row(c, "n", 1000, 150, fingers, dummies=True)
     for m1 in [r.gate_m1] + r.dummy_m1:

@@ -1,5 +1,3 @@
-"""Parameter checks of the primitives just past each limit, and the command line refusing
-a bad parameter with a clear message and writing nothing (issue "Foundation", tests)."""
 import pytest
 
 from nicecap.__main__ import main

@@ -1,5 +1,3 @@
-"""Each primitive's Python parameters, xschem symbol and layout ports agree (architecture
-section 4: the same names in Python and in the symbol)."""
 import re
 from pathlib import Path
 
@@ -26,7 +24,7 @@ def test_symbol_parameters_and_pins_match_python(name):
     params, pins = symbol(mod)
     assert list(params) == list(mod.PARAMS)
     assert pins == mod.PORTS
-    # the symbol's defaults are the Python defaults
+    # symbol defaults match Python
     assert parse(mod.PARAMS, params) == parse(mod.PARAMS, {})
 
 

@@ -1,5 +1,3 @@
-"""The stand-in for signoff's lvs on the guard rings (nicecap.wirecheck): its cases in
-tests/cases/wirecheck/, and the built guard rings through signoff extract."""
 import subprocess
 from pathlib import Path
 
@@ -27,7 +25,7 @@ def test_mismatch(case, words):
 
 
 def test_schematic_with_a_device_is_a_mismatch():
-    # both orders: the device on the schematic side is reported too
+    # device on the schematic side
     problems = compare(SCH, CASES / "device.spice", "ring")
     assert any("schematic holds an element" in p for p in problems)
 

@@ -1,7 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* nicecap guard ring: p-tap (kind=ptap) or n-tap (kind=ntap) ring around an inner box, one port;
-* a wire in the netlist, so it netlists as a SPICE comment only (architecture sections 1, 4, 5).
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=guardring
 format="* guardring @name on @#0:net_name kind=@kind inner_w_um=@inner_w_um inner_h_um=@inner_h_um ring_um=@ring_um"

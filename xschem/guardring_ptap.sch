@@ -1,7 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* nicecap signed-off instance guardring_ptap: guard ring kind=ptap around a 4 um x 3 um box, ring 0.5 um;
-* the layout builder reads the guardring.sym line below for its sizes (architecture sections 4, 5).
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}

@@ -1,7 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* nicecap transmission-gate switch: nfet_01v8 and pfet_01v8 in parallel between a and b, each in its
-* guard ring; W per finger = w/fingers, m = fingers (architecture sections 1, 4, 5).
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}

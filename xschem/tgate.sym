@@ -1,7 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* nicecap transmission-gate switch symbol: nfet_01v8 and pfet_01v8 in parallel between a and b,
-* gates en and enb; parameters as in the layout primitive (architecture sections 1, 4).
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wn_um=@wn_um wp_um=@wp_um l_um=@l_um fingers=@fingers"

@@ -1,7 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* nicecap signed-off instance tgate_io: one transmission-gate switch, wn 1 um, wp 2 um, l 0.15 um, 1 finger;
-* the layout builder reads the tgate.sym line below for its sizes (architecture sections 4, 5).
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}

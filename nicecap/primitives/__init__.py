@@ -1,5 +1,3 @@
-"""The primitives, one module each; each names its xschem symbol and parameters
-(architecture section 4, primitives/)."""
 from . import guardring, tgate
 
 BY_NAME = {m.NAME: m for m in (guardring, tgate)}

@@ -1,6 +1,3 @@
-"""Guard ring primitive: a closed p-tap ring in the substrate or n-tap ring in an n-well
-around a given inner box, contacted and strapped in metal1 all round, one port `tap`.
-Architecture section 1 (guard ring) and issue "Foundation", item 4."""
 from .. import rules as R
 from ..geometry import Cell, Rect
 from . import params as P
@@ -17,8 +14,7 @@ PARAMS = {
 PORTS = ["tap"]
 
 LAYERS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}
-# Contacts stop this far inside each inner corner, so that the contacts of two sides
-# are a licon spacing apart across the corner (licon.2) and mcons likewise (ct.2).
+# Stop the contacts this far short of each inner corner to meet licon.2 and ct.2 across it.
 CORNER_INSET = 100
 RING_MIN = R.LICON + 2 * R.DIFF_ENC_LICON_1D        # a contact with tap either side
 INNER_MIN = R.LICON + 2 * CORNER_INSET              # room for one contact on each side
@@ -36,9 +32,7 @@ def check(p):
 
 
 def draw_ring(cell, kind, inner, ring_nm):
-    """Paint a closed tap ring of width ring_nm around the Rect `inner`, with a tap contact
-    strip, li, mcon and metal1 along each side. Returns the ring's metal1 sides
-    (bottom, top, left, right)."""
+    """Paint a tap ring ring_nm wide around `inner`; return its metal1 bottom, top, left, right."""
     tap, cont = LAYERS[kind]
     r = ring_nm
     x0, y0, x1, y1 = inner.x0, inner.y0, inner.x1, inner.y1

@@ -1,5 +1,3 @@
-"""Reads a primitive's parameters (the names of its xschem symbol) into integer nanometres
-and whole numbers, refusing anything else with a clear message; architecture section 4."""
 from ..geometry import GridError, nm
 
 
@@ -8,9 +6,9 @@ class ParamError(ValueError):
 
 
 def parse(spec, values):
-    """spec: {name: (kind, default)} with kind 'um', 'int' or 'choice:a,b'.
-    values: {name: text or number}. Returns {name_nm: int} for lengths (the _um suffix
-    becomes _nm), {name: int} for whole numbers and {name: text} for choices."""
+    """Read `values` by `spec` {name: (kind, default)}, kind 'um', 'int' or 'choice:a,b'.
+
+    A length NAME_um comes back as integer nanometres under NAME_nm."""
     unknown = sorted(set(values) - set(spec))
     if unknown:
         raise ParamError(f"unknown parameter(s) {', '.join(unknown)}; "

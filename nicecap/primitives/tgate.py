@@ -1,6 +1,3 @@
-"""Transmission-gate switch primitive: nfet_01v8 and pfet_01v8 in parallel between a and b,
-gates en and enb, each device in its own guard ring (p-tap on vss, n-tap on vdd).
-Architecture sections 1 and 3.2 (input and output side switch); issue "Foundation", item 5."""
 from .. import rules as R
 from ..geometry import Cell, Rect, snap_up
 from ..mos import draw_row
@@ -39,10 +36,10 @@ def draw(name, **values):
     wp = _finger_nm(p["wp_nm"], f, "wp_um")
     cell = Cell(name)
 
-    # the two rows, diffusions on one baseline; the pfet's to the right
+    # two rows on one baseline
     nrow = draw_row(cell, "n", wn, p["l_nm"], f, 0, 0)
     n_inner = nrow.outline.grown(RING_GAP)
-    # the gate leaves its ring to the left on metal2: room for a via1 beside the row
+    # room for the gate via1
     n_inner = Rect(n_inner.x0 - VIA1_W - 2 * VIA1_EXT - R.M1_SPACE, n_inner.y0,
                    n_inner.x1, n_inner.y1)
     px = snap_up(n_inner.x1 + RING_NM + WELL_GAP + R.NWELL_ENC_NTAP + RING_NM + RING_GAP)
@@ -57,7 +54,7 @@ def draw(name, **values):
     n_sides = draw_ring(cell, "ptap", n_inner, RING_NM)
     p_sides = draw_ring(cell, "ntap", p_inner, RING_NM)
 
-    # metal2 buses: a above the gate bars, b below the rows, both across both rings
+    # metal2 buses
     gate_top = max(nrow.gate_m1.y1, prow.gate_m1.y1)
     a_y0 = gate_top + VIA1_EXT + R.M2_SPACE + VIA1_EXT
     a_bus = Rect(n_inner.x0 - RING_NM, a_y0, p_inner.x1 + RING_NM, a_y0 + BUS_W)
@@ -75,7 +72,7 @@ def draw(name, **values):
             v = via1(cell, m1.x0, vy)
             wire(cell, "m2", v.grown(0, VIA1_EXT), Rect(v.x0, b_bus.y0, v.x1, b_bus.y1))
 
-    # gates: metal1 bar out to a via1 beside the row, metal2 out through the ring
+    # gates out through the ring
     gy = (nrow.gate_m1.y0 + nrow.gate_m1.y1 - VIA1_W) // 2 // 5 * 5
     vn = via1(cell, nrow.outline.x0 - R.M1_SPACE - VIA1_W - VIA1_EXT, gy, vertical=False)
     wire(cell, "m1", vn, nrow.gate_m1)

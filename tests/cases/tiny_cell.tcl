@@ -1,5 +1,5 @@
 # Magic Tcl for cell tiny, written by nicecap.magic; do not edit.
-# Coordinates are Magic internal units of 5 nm (architecture section 4).
+# Coordinates are Magic internal units of 5 nm.
 units internal
 snap internal
 drc off

@@ -1,0 +1,228 @@
+Design review table
+===================
+
+One row per finding of "Design review of the plan" (R1 to R18) and per case of
+"Cases from a second review of the plan" (C1 to C3). Each row gives the failing
+case, its severity with the reason for it, the fix in the design or the reason
+for none, the test or run that covers it, and its state. A state names the run
+that showed it. "Not built yet" means that the part which must show it does not
+exist yet, and its rows stand in ``signoff/pending``.
+
+Severity is high where a correct-looking circuit would miss a row in silicon or
+in most samples, medium where the cost is a wrong measurement, a budget or a
+narrow case, and low where nothing in the design changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 14 24 22 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - state
+   * - R1
+     - At g = 1/8 an op-amp offset Vos puts 16 Vos and an injected charge q puts
+       8 q/F into x^, so 2 mV of offset or 0.14 fC alone uses all of 1 % of FS.
+     - high: the tracking rows fail in every sample with no visible fault.
+     - Error budget of 16 \|Vos\| + 8 \|q\|/F plus the ratio errors; offset-compensated
+       integrator; nfet switches with half-size dummies on the summing node;
+       bottom-plate sampling; fully differential as the fallback.
+     - The model's Vos and q terms and the study's budget at every corner; rows
+       track_g1 and track_steps over 40 samples.
+     - not built yet
+   * - R2
+     - A held 8 U_lim at g = 1/8 drives w to exactly V_max, so after a long hold
+       the margin is below one sigma of the gA/F ratio.
+     - high: about a third of the samples fail with a correct circuit.
+     - The overload input holds each level for exactly floor(3 tau) cycles from
+       rest, then the reversed level as long; the 10 tau peak is information only.
+     - The transfer bench's overload segment (row overload); the model's margin
+       at 3 tau.
+     - not built yet
+   * - R3
+     - Settling is set in phi2 on an Inc into g = 1, where beta is smallest, not
+       by the phi1 load.
+     - high: an op-amp sized for the phi1 load misses settling at every corner.
+     - Unity-gain frequency at ss_cold set at that beta; the settling bench takes
+       the worse of an Inc into g = 1 and a Dec into g = 1/8.
+     - Row settling at every corner and over 40 samples; row opamp_settle.
+     - not built yet
+   * - R4
+     - A bench that divides the output charge by the nominal C reports x^ up to
+       18 % high at the cap-high corner.
+     - medium: a measurement error, not a circuit error, but 9 to 18 % of FS.
+     - The bench's virtual-ground feedback is a cap_mim_m3_1 of the unit's size,
+       so x^ is ratiometric.
+     - Hand calculation of the charge-to-x^ conversion at the cap-high corner,
+       within 1 %.
+     - not built yet
+   * - R5
+     - The plain rule overshoots V_max by up to one step; V_lo = V_hi/2 with a
+       comparator 7 mV high lets an Inc double past V_max; a lowered V_hi chatters.
+     - high: w leaves the allowed range or g chatters.
+     - Look-ahead rule; V_hi = V_max less 3 sigma and the prediction error;
+       2 (V_lo + 3 sigma) < V_hi - 3 sigma; rows comp_trip_hi and comp_trip_lo.
+     - Model tests just past and short of each threshold; the comparator rows; row
+       overload.
+     - not built yet
+   * - R6
+     - One g register cannot serve A, which needs g[n+1], and C, which needs g[n]:
+       on a Dec the C array dumps 47 % of FS wrong.
+     - high: every g change corrupts the output.
+     - Every A unit samples in phi1 and g[n+1] selects which dump; C selects with
+       g[n] when it samples; the register updates at the phi1-to-phi2 boundary.
+     - A transfer case with a step at each level in both directions; row
+       logic_pattern.
+     - not built yet
+   * - R7
+     - A transfer run costs minutes and faults re-ran 40-sample rows, so CI
+       broke 60 minutes.
+     - medium: CI time, no effect on the circuit.
+     - Budget in CPU-minutes from run counts; the transfer short form of about 80
+       cycles; faults planted where the cheapest row catches them.
+     - ``make test`` prints the wall time of each ``signoff run``; the transfer
+       bench's CPU per cycle at schematic level; one CI run on 2 cores before a
+       release.
+     - first part in place (``make test``); the rest not built yet
+   * - R8
+     - Steps far beyond three hours, and all faults bundled in one step.
+     - low: planning only.
+     - Thirteen steps; each fault and rule comes with its part.
+     - Each issue's own landing.
+     - in use
+   * - R9
+     - A pmos pair at an input common mode of 0.6 V leaves its tail -30 mV from
+       saturation at ss -40 °C.
+     - high: the op-amp is dead at the cold slow corner.
+     - vcm = 0.45 V; pair L of 0.25 um or more; split common modes as the fallback.
+     - Row opamp_tail at every corner; row opamp_gain_edges; the op-amp's corner
+       crossings.
+     - not built yet
+   * - R10
+     - A 10/20 um transmission gate at mid-rail is 195 kohm at ss -40 °C, and an
+       nfet alone is off there.
+     - high: the block's switches stop working when cold.
+     - Every signal node below about 0.8 V; nfet switches at vcm; the
+       transmission gate only where a node swings high.
+     - Row tgate_ron at every corner, with each attempt recorded; row settling at
+       ss_cold.
+     - not built yet
+   * - R11
+     - At ngspice's default tolerances a 262-transistor integrator drifts 18 mV
+       in 20 cycles from a converged run.
+     - high: a correct circuit could fail, or a wrong one pass, on numerical
+       error.
+     - Benches start from reltol x trtol <= 1.5e-4 in ``[spice] options``.
+     - The transfer bench's figures compared once at tt with a reltol 1e-5 run.
+     - not built yet
+   * - R12
+     - The never-shortened transfer stimulus at tau = 17 costs about 560 CPU-min.
+     - medium: CI time.
+     - tau = 5 planned for CI; the study picks the largest tau that fits; each step
+       reports its transistor count.
+     - The block's CPU per cycle at schematic level; CI prints each signoff run's
+       time.
+     - not built yet
+   * - R13
+     - The kit gives each MIM 2.8 % / sqrt(W L) of mismatch, 0.70 % for a 4 um
+       unit, and a model with this alone fails 1 % of FS in 39 % of samples.
+     - high: most of the tracking budget is gone before any circuit error.
+     - Units of 18 to 20 um, fixed by the model's Monte Carlo; ratio errors in the
+       budget; the op-amp's load grows to 8 to 11 pF.
+     - Row caparray_ratio_mc over 40 samples; the model's Monte Carlo in the
+       study; rows track_g1, track_steps and mc_yield.
+     - not built yet
+   * - R14
+     - The locked overload bar (0.4 V) is the first plan's V_max, so a V_max of
+       0.3 V reads like easing it.
+     - low: a reading of the terms, nothing in the design changes.
+     - None to the design: the project tightens the overload bar to 0.3 V in its
+       own ``[limits]`` and states the 0.3 V input range.
+     - The transfer bench prints drive_x against U_lim of the design's V_max;
+       ``signoff/cacc.toml`` holds the tightened bar.
+     - not built yet: ``signoff/cacc.toml`` does not tighten the bar yet
+   * - R15
+     - A parallel look-ahead network hands the comparator k w^ with k <= 9/16,
+       so the comparator's offset grows by 1/k in w^.
+     - high: the guard bands and the Inc-Dec hysteresis fail.
+     - Comparator rows measured through the network and referred to w^; about
+       2.8 mV at the comparator, or a network with k nearer 1.
+     - The comparator bench through the network over 40 samples; the model's
+       threshold tests with the referred offset.
+     - not built yet
+   * - R16
+     - The CI budget came from a probe without comparators, look-ahead network or
+       logic.
+     - medium: CI time.
+     - tau = 5 planned, about 400 transistors for the whole block, each step
+       reporting its count.
+     - The block's CPU per cycle at schematic level; CI prints each signoff run's
+       time.
+     - not built yet
+   * - R17
+     - A probe op-amp rang at 220 MHz in every non-overlap gap, and default
+       tolerances hid it.
+     - high: the sampled output is wrong by the ring, and the error is hidden.
+     - The op-amp is stable in every switch configuration, gaps included; tight
+       tolerances; clock edges from the logic's own drivers.
+     - Row opamp_pm_cycle; the transfer bench's one reltol 1e-5 comparison.
+     - not built yet
+   * - R18
+     - A StrongARM's kickback of 17 to 23 fC moves the trip point by 26 mV or more
+       when one input sits on a stiff source.
+     - high: six times the trip row.
+     - Both comparator inputs see matched capacitive networks; the comparator
+       bench at reltol 1e-5.
+     - Rows comp_trip_hi and comp_trip_lo through the network at every corner;
+       the transfer bench's decision check.
+     - not built yet
+   * - C1
+     - A transfer input cut to fit CI holds overload too briefly to reach the
+       margin, and a fast g = 1 sine moves w too little for track_g1 to see a
+       gain error.
+     - high: the bench would pass a design that misses overload and has a gross
+       gain error.
+     - The transfer input holds one full floor(3 tau) hold from rest and a
+       reversed hold as long, and its g = 1 sine takes \|w\| past 0.6 V_max; these
+       are never shortened, tau is chosen to fit instead.
+     - Rows overload and track_g1 (written into their pending reasons).
+     - not built yet; the case holds for the plan (see below)
+   * - C2
+     - With the offset stored in phi1, the output that C and Bd sample in phi1
+       carries Vos, 8 Vos in x^ at g = 1/8.
+     - high: 6 mV of offset gives 48 mV of x^, twice the limit.
+     - Before the op-amp is drawn, the study chooses an offset scheme in which
+       what C and Bd sample carries no Vos, and the model carries its phases.
+     - The model's budget check (written into the pending reasons of the op-amp
+       and the model).
+     - not built yet; the case holds for the plan
+   * - C3
+     - rst resets the registers only, so B1 and B2 keep their charge and x^
+       decays over tens of cycles; at power-up w may start beyond V_max.
+     - medium: a user-visible error after reset and at start-up, which no row
+       covered.
+     - rst sets g = 1 and bo = 0 and clears B1, B2, B3, F, Bd and C, with a
+       minimum length.
+     - The transfer bench reaches rest through rst from a charged state (written
+       into the pending reasons of the logic and the block).
+     - not built yet; the case holds for the plan
+
+Case C1 in numbers
+------------------
+
+At g = 1/8 the state from rest under a held 8 U_lim is w[n] = V_max (1 - a^n).
+Nothing here is simulated at transistor level.
+
+- For the first plan (V_max 0.4 V, a = 16/17) w is 0.239 V after 15 cycles and
+  0.382 V after a full floor(3 tau) = 51 cycles
+  (``python3 -c "a=16/17; print(0.4*(1-a**15), 0.4*(1-a**51))"``), so a short hold
+  never tests the margin. A 20-cycle sine of 0.9 U_lim swings w by 69 mV
+  (``python3 -c "import cmath,math; a=16/17; print(0.045*(8/17)/abs(1-a*cmath.exp(-2j*math.pi/20)))"``),
+  so the 32 mV limit of track_g1 passes a gain error of 47 %.
+- For the present plan at tau = 5 (V_max 0.3 V, a = 0.8, b = 1.6) the full
+  floor(3 tau) = 15-cycle hold reaches 0.289 V
+  (``python3 -c "print(0.3*(1-0.8**15))"``), and a sine of 0.9 U_lim with a period
+  of 5.6 tau = 28 cycles swings w by 0.191 V, past 0.6 V_max
+  (``python3 -c "import cmath,math; print(0.9*0.0375*1.6/abs(1-0.8*cmath.exp(-2j*math.pi/28)))"``).

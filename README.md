@@ -1,8 +1,8 @@
 # nicecap
 
 SKY130 analog layout primitives, and the companding switched-capacitor lossy accumulator
-built from them, for a sensor-interface front end that runs from 1.62 V. The plan is in the
-project's architecture document; the locked specification is in `signoff/*.limits.toml`.
+built from them, for a sensor-interface front end that runs from 1.62 V. The specification
+is locked in `signoff/*.limits.toml`.
 
 Built so far: the guard ring and the transmission-gate switch, laid out by the library's own
 Python (no kit cell is instanced or copied) and drawn in xschem. In sign-off the switch
@@ -18,7 +18,8 @@ reason, in `signoff/pending`.
                   # fails when signoff fails, and prints signoff/pending
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
-`build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. CI is `bash .ci/run`.
+`build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. When xschem fails, make
+prints the end of its log (`build/spice/CELL.xschem.log`). CI is `bash .ci/run`.
 
 ## What it needs
 
@@ -26,8 +27,9 @@ reason, in `signoff/pending`.
   extraction, the benches and the faults, against the locked limits. Its last line is the
   verdict, and only a last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that
   all that failed is on the pending list, which is not a sign-off).
-- Magic 8.3, xschem 3.4, netgen, ngspice and KLayout on PATH; the sky130A kit in `$PDK_ROOT`;
-  `$PYTHON_EXE` a Python with the klayout module; Python 3.11 with pytest for the tests.
+- Magic 8.3, xschem 3.4, netgen, ngspice and KLayout on PATH; the sky130A kit in `$PDK_ROOT`
+  (`$PDK` defaults to sky130A); `$PYTHON_EXE` a Python with the klayout module; Python 3.11
+  with pytest for the tests.
 - xschem wants `$HOME/.xschem` to exist (the Makefile and CI make it).
 
 ## Drawing one primitive
@@ -62,4 +64,4 @@ From Python:
     xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
     signoff/      NAME.toml, the locked NAME.limits.toml copies, pending
     tests/        pytest; tests/cases/ the project's own inputs
-    docs/         the review table and, later, the datasheets
+    doc/          the design review table (design_review.rst) and, later, the datasheets
