@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SHELL := /bin/bash
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
@@ -7,11 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signed-off cells, one instance schematic each
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/primitives.toml', 'rb'))['library']['cells']))")
 MAGS := $(CELLS:%=build/mag/%.mag)
+GDSES := $(CELLS:%=build/mag/%.gds)
 SPICES := $(CELLS:%=build/spice/%.spice)
 LAYOUT_SRC := $(wildcard nicecap/*.py nicecap/primitives/*.py)
 SCHEM_SRC := $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff test check-intent clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -19,7 +21,8 @@ all: build
 
 build: $(MAGS) $(SPICES)
 
-build/mag/%.mag: xschem/%.sch $(LAYOUT_SRC)
+# one Magic run writes both
+build/mag/%.mag build/mag/%.gds: xschem/%.sch $(LAYOUT_SRC)
 	$(PYTHON) -m nicecap sch $< --out build/mag
 
 # xschem can exit 0 without a netlist, or with a symbol it did not find, so the rule
@@ -48,6 +51,10 @@ signoff: build
 	  signoff run $$c || rc=1; \
 	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s wall"; \
 	done; exit $$rc
+
+# every gate in a closed tap ring of its type, on the GDS that Magic wrote
+check-intent: $(GDSES)
+	$(PYTHON_EXE) -m nicecap.intent $(GDSES)
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ GRID_NM = 5
 
 # sky130A layers we paint
 LAYERS = frozenset({
-    "nwell",
+    "nwell", "dnwell",
     "ndiff", "pdiff", "nfet", "pfet",
     "ndc", "pdc",
     "psd", "nsd", "psc", "nsc",

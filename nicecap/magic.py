@@ -24,7 +24,7 @@ def _u(n):
 
 
 def tcl_for(cell, out_dir="."):
-    """The Magic Tcl text that draws `cell` and saves OUT_DIR/NAME.mag."""
+    """The Magic Tcl text that draws `cell` and writes OUT_DIR/NAME.mag and NAME.gds."""
     lines = [
         f"# Magic Tcl for cell {cell.name}, written by nicecap.magic; do not edit.",
         "# Coordinates are Magic internal units of 5 nm.",
@@ -43,8 +43,12 @@ def tcl_for(cell, out_dir="."):
         lines.append(f"label {lb.text} c {lb.layer}")
         if lb.port:
             lines.append(f"port make {lb.port}")
+    # Saving to a path renames the cell to that path, and the GDS would carry it. Save from
+    # inside OUT_DIR instead.
     lines += [
-        f"save {Path(out_dir) / cell.name}",
+        f"cd {{{out_dir}}}",
+        f"save {cell.name}",
+        f"gds write {cell.name}",
         f"puts \"{END_MARK} {cell.name}\"",
         "quit -noprompt",
     ]
@@ -81,20 +85,24 @@ def run(tcl_path, log_path=None, cwd=None):
 
 
 def build(cell, out_dir):
-    """Write OUT_DIR/NAME.tcl, run Magic on it, and check that OUT_DIR/NAME.mag was written."""
+    """Write OUT_DIR/NAME.tcl, run Magic on it, and check that it wrote NAME.mag and NAME.gds."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl = out_dir / f"{cell.name}.tcl"
     mag = out_dir / f"{cell.name}.mag"
-    if mag.exists():
-        mag.unlink()
+    gds = out_dir / f"{cell.name}.gds"
+    for f in (mag, gds):
+        if f.exists():
+            f.unlink()
     tcl.write_text(tcl_for(cell, out_dir.resolve()))
     try:
         run(tcl, log_path=out_dir / f"{cell.name}.magic.log")
-        if not mag.is_file() or mag.stat().st_size == 0:
-            raise MagicError(f"magic wrote no {mag}")
+        for f in (mag, gds):
+            if not f.is_file() or f.stat().st_size == 0:
+                raise MagicError(f"magic wrote no {f}")
     except MagicError:
-        if mag.exists():
-            mag.unlink()            # a half-made cell is never left for make to take
+        for f in (mag, gds):
+            if f.exists():
+                f.unlink()      # a half-made cell is never left for make to take
         raise
     return mag

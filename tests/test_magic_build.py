@@ -17,6 +17,7 @@ def test_good_cell_is_written(tmp_path):
     mag = magic.build(small(), tmp_path)
     text = mag.read_text()
     assert "<< metal1 >>" in text and "port 1" in text
+    assert (tmp_path / "small.gds").read_bytes().startswith(b"\x00\x06\x00\x02")
 
 
 def test_cli_draws_a_primitive(tmp_path):
@@ -24,6 +25,14 @@ def test_cli_draws_a_primitive(tmp_path):
                  "--out", str(tmp_path)]) == 0
     text = (tmp_path / "tg.mag").read_text()
     assert "<< nmos >>" in text and "<< pmos >>" in text
+    assert "<< dnwell >>" not in text
+
+
+def test_cli_draws_the_tied_switch_over_deep_nwell(tmp_path):
+    assert main(["build", "tgate_tied", "wn_um=2", "wp_um=4", "fingers=2", "--name", "tt",
+                 "--out", str(tmp_path)]) == 0
+    text = (tmp_path / "tt.mag").read_text()
+    assert "<< dnwell >>" in text and "<< nmos >>" in text and "<< pmos >>" in text
 
 
 def test_missing_output_fails(tmp_path, monkeypatch):
@@ -33,13 +42,22 @@ def test_missing_output_fails(tmp_path, monkeypatch):
         magic.build(small(), tmp_path)
 
 
+def test_missing_gds_fails_and_leaves_no_cell(tmp_path, monkeypatch):
+    good = magic.tcl_for
+    monkeypatch.setattr(magic, "tcl_for",
+                        lambda cell, out: good(cell, out).replace("gds write small\n", ""))
+    with pytest.raises(MagicError, match="wrote no .*small.gds"):
+        magic.build(small(), tmp_path)
+    assert not (tmp_path / "small.mag").exists()
+
+
 def test_refused_command_fails_and_leaves_no_cell(tmp_path, monkeypatch):
     good = magic.tcl_for
     monkeypatch.setattr(magic, "tcl_for",
                         lambda cell, out: good(cell, out).replace("paint m1", "paint nosuchlayer"))
     with pytest.raises(MagicError, match="refused"):
         magic.build(small(), tmp_path)
-    assert not (tmp_path / "small.mag").exists()
+    assert not (tmp_path / "small.mag").exists() and not (tmp_path / "small.gds").exists()
 
 
 def test_stop_before_the_end_fails(tmp_path, monkeypatch):
@@ -49,6 +67,16 @@ def test_stop_before_the_end_fails(tmp_path, monkeypatch):
     with pytest.raises(MagicError):
         magic.build(small(), tmp_path)
     assert not (tmp_path / "small.mag").exists()
+
+
+def test_half_written_gds_is_removed(tmp_path, monkeypatch):
+    # stops after the GDS is written
+    good = magic.tcl_for
+    monkeypatch.setattr(magic, "tcl_for",
+                        lambda cell, out: good(cell, out).replace("puts ", "error boom\nputs "))
+    with pytest.raises(MagicError):
+        magic.build(small(), tmp_path)
+    assert not (tmp_path / "small.mag").exists() and not (tmp_path / "small.gds").exists()
 
 
 def test_missing_magic_or_kit_fails(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -52,7 +53,7 @@ def test_pdk_root_unset_is_named(tree):
 
 def test_missing_symbol_is_named(tree):
     sch = tree / "xschem/tgate_io.sch"
-    sch.write_text(sch.read_text().replace("{tgate.sym}", "{nosuch.sym}"))
+    sch.write_text(re.sub(r"\{tgate\w*\.sym\}", "{nosuch.sym}", sch.read_text()))
     p = make(tree, "build/spice/tgate_io.spice")
     assert p.returncode != 0
     assert "nosuch  IS MISSING" in p.stdout and "found no symbol" in p.stdout, p.stdout

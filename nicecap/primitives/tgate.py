@@ -19,6 +19,10 @@ RING_NM = 500           # guard ring width
 RING_GAP = 300          # row outline to the ring's inner edge (difftap.3 and more)
 BUS_W = 300             # the a and b buses in metal2
 WELL_GAP = 500          # nfet ring to the pfet's n-well (difftap.11 and more)
+HOLE_GAP = 300          # p-tap ring to the n-well around the isolated p-well
+DNWELL_ENC_HOLE = 1030  # nwell.6: deep n-well beyond the n-well's hole
+NWELL_OVER_DNWELL = 400  # nwell.5a: n-well beyond the deep n-well
+OUTER_GAP = 300         # n-well to the substrate ring (difftap.11 and more)
 
 
 def _finger_nm(total_nm, fingers, name):
@@ -30,6 +34,13 @@ def _finger_nm(total_nm, fingers, name):
 
 
 def draw(name, **values):
+    return draw_switch(name, values, tied=False)
+
+
+def draw_switch(name, values, tied):
+    """Bodies on the rails, or with tied=True both bodies on a: the nfet in a p-well
+    isolated by deep n-well, the pfet in the n-well around it, all inside a substrate
+    ring on vss."""
     p = P.parse(PARAMS, values)
     f = p["fingers"]
     wn = _finger_nm(p["wn_nm"], f, "wn_um")
@@ -88,6 +99,28 @@ def draw(name, **values):
     cell.port("b", "m2", b_bus)
     cell.port("en", "m2", Rect(en.x0, en.y0, en.x0 + BUS_W, en.y1))
     cell.port("enb", "m2", Rect(enb.x1 - BUS_W, enb.y0, enb.x1, enb.y1))
-    cell.port("vdd", "m1", p_sides[1])
-    cell.port("vss", "m1", n_sides[1])
+    if not tied:
+        cell.port("vdd", "m1", p_sides[1])
+        cell.port("vss", "m1", n_sides[1])
+        return cell
+
+    # bodies up to a through both rings' top sides
+    for side in (n_sides[1], p_sides[1]):
+        x = snap_up((side.x0 + side.x1 - VIA1_W) // 2)
+        via1(cell, x, side.y0 + (RING_NM - VIA1_W) // 2 // 5 * 5)
+
+    # isolated p-well: an n-well frame over the deep n-well's edge, the pfet in its right side
+    hole = Rect(n_inner.x0 - RING_NM - HOLE_GAP, n_inner.y0 - RING_NM - HOLE_GAP,
+                n_inner.x1 + RING_NM + WELL_GAP, n_inner.y1 + RING_NM + HOLE_GAP)
+    p_well = p_inner.grown(RING_NM + R.NWELL_ENC_NTAP)
+    dnwell = hole.grown(DNWELL_ENC_HOLE).union(p_well)
+    cell.paint("dnwell", dnwell)
+    nw = dnwell.grown(NWELL_OVER_DNWELL)
+    for frame in (Rect(nw.x0, nw.y0, hole.x0, nw.y1), Rect(hole.x1, nw.y0, nw.x1, nw.y1),
+                  Rect(hole.x0, nw.y0, hole.x1, hole.y0), Rect(hole.x0, hole.y1, hole.x1, nw.y1)):
+        cell.paint("nwell", frame)
+
+    # substrate ring
+    outer = draw_ring(cell, "ptap", nw.grown(OUTER_GAP), RING_NM)
+    cell.port("vss", "m1", outer[1])
     return cell

@@ -17,6 +17,8 @@ port make 1
 box values -50 20 0 72
 label b c m2
 port make 2
-save OUT/tiny
+cd {OUT}
+save tiny
+gds write tiny
 puts "NICECAP-END tiny"
 quit -noprompt

@@ -1,0 +1,167 @@
+import os
+import random
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nicecap import magic
+from nicecap.geometry import GRID_NM, Cell, Rect
+from nicecap.intent import LAYERS
+from nicecap.mos import draw_row
+from nicecap.primitives.guardring import draw_ring
+from nicecap.rules import NWELL_ENC_NTAP
+
+ROOT = Path(__file__).resolve().parents[1]
+PYTHON = os.environ.get("PYTHON_EXE") or "python3"
+RING_NM = 500
+RING_GAP = 300          # row outline to the ring's inner edge
+
+CASES = {
+    # name: (row kind, ring kind, change to the ring)
+    "nfet_ptap": ("n", "ptap", None),
+    "nfet_ptap_gap": ("n", "ptap", "gap"),
+    "nfet_ntap": ("n", "ntap", "well ring"),
+    "pfet_ntap": ("p", "ntap", None),
+    "pfet_ptap": ("p", "ptap", None),
+}
+
+
+def ringed(name, row_kind, ring_kind, change):
+    """Two fingers of 1 um inside a guard ring, the ring changed as named."""
+    cell = Cell(name)
+    row = draw_row(cell, row_kind, 1000, 150, 2)
+    inner = row.outline.grown(RING_GAP)
+    first = len(cell.shapes)
+    draw_ring(cell, ring_kind, inner, RING_NM)
+    ring = cell.shapes[first:]
+    del cell.shapes[first:]
+    x = (inner.x0 + inner.x1) // 2 // GRID_NM * GRID_NM
+    for layer, r in ring:
+        # a 5 nm cut through the top side
+        if change == "gap" and r.y0 >= inner.y1 and r.x0 < x < r.x1:
+            cell.paint(layer, Rect(r.x0, r.y0, x, r.y1))
+            cell.paint(layer, Rect(x + GRID_NM, r.y0, r.x1, r.y1))
+        # Magic turns ndiff under n-well into pdiff, so the well stays under the ring only
+        elif change == "well ring" and layer == "nwell":
+            hole = inner.grown(-NWELL_ENC_NTAP)
+            cell.paint(layer, Rect(r.x0, r.y0, r.x1, hole.y0))
+            cell.paint(layer, Rect(r.x0, hole.y1, r.x1, r.y1))
+            cell.paint(layer, Rect(r.x0, hole.y0, hole.x0, hole.y1))
+            cell.paint(layer, Rect(hole.x1, hole.y0, r.x1, hole.y1))
+        else:
+            cell.paint(layer, r)
+    return cell
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("intent")
+    for name, (row_kind, ring_kind, change) in CASES.items():
+        magic.build(ringed(name, row_kind, ring_kind, change), out)
+    return out
+
+
+def intent(*paths):
+    p = subprocess.run([PYTHON, "-m", "nicecap.intent", *map(str, paths)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=120)
+    return p.returncode, p.stdout + p.stderr
+
+
+def test_magic_writes_the_layers_the_rule_reads(built):
+    deep = Cell("deep")
+    deep.paint("dnwell", Rect(0, 0, 4000, 4000))
+    deep.paint("nwell", Rect(-400, -400, 4400, 4400))
+    magic.build(deep, built)
+    written = set()
+    for name in ("pfet_ntap", "deep"):
+        layout = db.Layout()
+        layout.read(str(built / f"{name}.gds"))
+        assert [c.name for c in layout.top_cells()] == [name]
+        written |= {(i.layer, i.datatype) for i in layout.layer_infos()}
+    assert set(LAYERS.values()) <= written
+
+
+@pytest.mark.parametrize("name, rc, words", [
+    ("nfet_ptap", 0, "intent nfet_ptap: pass"),
+    ("nfet_ptap_gap", 1, "nfet gate at (0.360, 0.500) um is not inside a closed p-tap ring"),
+    ("nfet_ntap", 1, "nfet gate at (0.360, 0.500) um is not inside a closed p-tap ring"),
+    ("pfet_ntap", 0, "intent pfet_ntap: pass"),
+    ("pfet_ptap", 1, "pfet gate at (0.360, 0.500) um is not inside a closed n-tap ring"),
+])
+def test_guard_ring(built, name, rc, words):
+    code, out = intent(built / f"{name}.gds")
+    assert code == rc, out
+    assert words in out
+    if rc:
+        assert f"intent {name}: guard ring: " in out and f"intent {name}: FAIL (2)" in out
+
+
+def test_isolated_pwell_counts_as_outside_nwell(built, tmp_path):
+    # deep n-well under the ringed nfet, n-well ring at its edge
+    layout = db.Layout()
+    layout.read(str(built / "nfet_ptap.gds"))
+    top = layout.top_cell()
+    top.name = "nfet_isolated"
+    box = top.bbox().enlarged(2000, 2000)
+    top.shapes(layout.layer(64, 18)).insert(box)
+    top.shapes(layout.layer(64, 20)).insert(db.Region(box) - db.Region(box.enlarged(-1000, -1000)))
+    layout.write(str(tmp_path / "nfet_isolated.gds"))
+    code, out = intent(tmp_path / "nfet_isolated.gds")
+    assert code == 0 and "intent nfet_isolated: pass" in out, out
+
+
+def test_substrate_ring_does_not_tap_an_isolated_pwell(built, tmp_path):
+    # the ring moved out of the deep n-well into the substrate
+    layout = db.Layout()
+    layout.read(str(built / "nfet_ptap.gds"))
+    top = layout.top_cell()
+    top.name = "nfet_outer_ring"
+    box = top.bbox().enlarged(2000, 2000)
+    top.shapes(layout.layer(64, 18)).insert(box)
+    top.shapes(layout.layer(64, 20)).insert(db.Region(box) - db.Region(box.enlarged(-1000, -1000)))
+    top.shapes(layout.layer(*LAYERS["tap"])).clear()
+    ring = db.Region(box.enlarged(1000, 1000)) - db.Region(box.enlarged(500, 500))
+    top.shapes(layout.layer(*LAYERS["tap"])).insert(ring)
+    top.shapes(layout.layer(*LAYERS["psdm"])).insert(ring)
+    layout.write(str(tmp_path / "nfet_outer_ring.gds"))
+    code, out = intent(tmp_path / "nfet_outer_ring.gds")
+    assert code == 1, out
+    assert "is not inside a closed p-tap ring in its isolated p-well" in out
+
+
+@pytest.mark.parametrize("order", [("nfet_ptap", "nfet_ntap"), ("nfet_ntap", "nfet_ptap")])
+def test_one_failing_cell_fails_the_run(built, order):
+    code, out = intent(*(built / f"{name}.gds" for name in order))
+    assert code == 1, out
+    assert "intent nfet_ntap: FAIL (2)" in out and "intent nfet_ptap: pass" in out
+
+
+def test_unreadable_files_are_errors(built, tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(random.Random(1).randbytes(4096))
+    half = tmp_path / "half.gds"
+    whole = (built / "nfet_ptap.gds").read_bytes()
+    half.write_bytes(whole[:len(whole) // 2])
+    # no top cell, and two
+    none, two = tmp_path / "none.gds", tmp_path / "two.gds"
+    db.Layout().write(str(none))
+    layout = db.Layout()
+    layout.create_cell("a")
+    layout.create_cell("b")
+    layout.write(str(two))
+    for path in (tmp_path / "missing.gds", empty, garbled, half, none, two):
+        code, out = intent(path)
+        assert code == 2, (path, out)
+    code, out = intent(built / "nfet_ptap.gds", tmp_path / "missing.gds")
+    assert code == 2 and "intent nfet_ptap: pass" in out, out
+
+
+def test_signed_off_cells_pass():
+    """Needs `make build`; make brings build/mag/CELL.gds up to date first."""
+    p = subprocess.run(["make", "--no-print-directory", "check-intent"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr

@@ -5,17 +5,21 @@ built from them, for a sensor-interface front end that runs from 1.62 V. The spe
 is locked in `signoff/*.limits.toml`.
 
 Built so far: the guard ring and the transmission-gate switch, laid out by the library's own
-Python (no kit cell is instanced or copied) and drawn in xschem. In sign-off the switch
-passes DRC, LVS and extraction; the guard rings pass DRC and extraction, and their LVS
-stays open because signoff refuses a cell with no device (a `tool:` row, with a stand-in
-check, `nicecap/wirecheck.py`). Everything not yet built or not yet met is listed, with its
-reason, in `signoff/pending`.
+Python (no kit cell is instanced or copied) and drawn in xschem. The switch comes with its
+bodies on the rails (`tgate`) or tied to its driven side (`tgate_tied`, the signed-off
+`tgate_io`, which meets its rows at every corner; datasheet in `doc/tgate.md`). In sign-off
+both switches pass DRC, LVS and extraction; the guard rings pass DRC and extraction, and
+their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
+stand-in check, `nicecap/wirecheck.py`). Everything not yet built or not yet met is listed,
+with its reason, in `signoff/pending`.
 
-## The two commands
+## The commands
 
     make          # builds every layout and netlist from source into build/, then signs off
     make test     # the tests, the build, and `signoff run` on every configuration;
                   # fails when signoff fails, and prints signoff/pending
+    make check-intent   # builds the signed-off cells, then checks that every gate is
+                        # inside a closed tap ring of its type (nicecap/intent.py)
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
 `build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. When xschem fails, make
@@ -29,7 +33,7 @@ prints the end of its log (`build/spice/CELL.xschem.log`). CI is `bash .ci/run`.
   all that failed is on the pending list, which is not a sign-off).
 - Magic 8.3, xschem 3.4, netgen, ngspice and KLayout on PATH; the sky130A kit in `$PDK_ROOT`
   (`$PDK` defaults to sky130A); `$PYTHON_EXE` a Python with the klayout module; Python 3.11
-  with pytest for the tests.
+  with pytest and the klayout module for the tests.
 - xschem wants `$HOME/.xschem` to exist (the Makefile and CI make it).
 
 ## Drawing one primitive
@@ -39,11 +43,12 @@ From the command line, with the parameter names of the primitive's xschem symbol
     python -m nicecap build tgate wn_um=2 wp_um=4 l_um=0.15 fingers=2 --name my_tgate
     python -m nicecap build guardring kind=ntap inner_w_um=6 inner_h_um=4 ring_um=0.5
 
-This writes `build/mag/NAME.mag` (and the Tcl that drew it, `build/mag/NAME.tcl`). A bad
-parameter (a width under the kit minimum, fingers of zero or less, a value that is not a
-number or not on the 5 nm grid, an unknown name) is refused with a message naming it, and
-nothing is written. `python -m nicecap sch xschem/tgate_io.sch` draws the instance that an
-instance schematic places, with the sizes written on its symbol.
+This writes `build/mag/NAME.mag`, the GDS that Magic makes of it (`build/mag/NAME.gds`) and
+the Tcl that drew it (`build/mag/NAME.tcl`). A bad parameter (a width under the kit minimum,
+fingers of zero or less, a value that is not a number or not on the 5 nm grid, an unknown
+name) is refused with a message naming it, and nothing is written.
+`python -m nicecap sch xschem/tgate_io.sch` draws the instance that an instance schematic
+places, with the sizes written on its symbol.
 
 From Python:
 
@@ -55,13 +60,18 @@ From Python:
 |---|---|---|
 | `guardring` | kind (ptap, ntap), inner_w_um, inner_h_um, ring_um | tap |
 | `tgate` | wn_um, wp_um (total widths), l_um, fingers | a b en enb vdd vss |
+| `tgate_tied` | as `tgate`; both bodies on a, the nfet in deep n-well | a b en enb vss |
 
 ## Layout
 
     nicecap/      geometry (integer nm, 5 nm grid), rules (the kit's numbers with their rule
                   names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
-                  vias), primitives/ (one module each), wirecheck (guard-ring stand-in check)
+                  vias), primitives/ (one module each), wirecheck (guard-ring stand-in check),
+                  intent (layout rules on the GDS in KLayout: every gate in a closed tap ring)
     xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
-    signoff/      NAME.toml, the locked NAME.limits.toml copies, pending
-    tests/        pytest; tests/cases/ the project's own inputs
-    doc/          the design review table (design_review.rst) and, later, the datasheets
+    benches/      ngspice decks that signoff runs on the extracted cells
+    signoff/      NAME.toml, the locked NAME.limits.toml copies, pending; crossings/ holds
+                  the corner crossings, run outside CI
+    tests/        pytest; tests/cases/ the project's own inputs, tests/faults/ planted bugs
+    doc/          the design review table (design_review.rst), the datasheets and their
+                  plot generators
