@@ -108,7 +108,10 @@ narrow case, and low where nothing in the design changes.
        transmission gate only where a node swings high.
      - Row tgate_ron at every corner, with each attempt recorded; row settling at
        ss_cold.
-     - not built yet
+     - switch part met: with both bodies on its driven side, ``tgate_io`` peaks at
+       3433 ohm at ss_cold, against 65 kohm for the same switch with bodies on the rails
+       (``signoff run signoff/primitives.toml``, commit f7cf41b; attempts in the
+       switch's datasheet); the block's settling not built yet
    * - R11
      - At ngspice's default tolerances a 262-transistor integrator drifts 18 mV
        in 20 cycles from a converged run.
