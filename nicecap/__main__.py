@@ -38,9 +38,13 @@ def instance_from_sch(path):
             continue
         sym = Path(m.group(1)).name
         if sym in BY_SYMBOL:
+            module, fixed = BY_SYMBOL[sym]
             attrs = {k: v.strip('"') for k, v in ATTR_RE.findall(m.group(2))}
             attrs.pop("name", None)
-            found.append((BY_SYMBOL[sym], attrs))
+            for key, value in fixed.items():
+                if attrs.setdefault(key, value) != value:
+                    raise ParamError(f"{path}: {sym} draws {key}={value}, not {key}={attrs[key]}")
+            found.append((module, attrs))
     if len(found) != 1:
         raise ParamError(f"{path} places {len(found)} nicecap primitives; an instance "
                          f"schematic places exactly one")

@@ -10,6 +10,14 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -58,7 +66,7 @@ def holes(ring):
 
 
 # RULES
-# Each takes the layers and returns (polygon, what it is, what is wrong) per violation.
+# Each takes the layers and returns (point, what is there, what is wrong) per violation.
 
 def guard_ring(layers):
     """Every gate inside a hole of a closed tap ring: p-tap for an nfet, n-tap for a pfet.
@@ -78,11 +86,71 @@ def guard_ring(layers):
     found = []
     for kind, fets, openings, ring in checks:
         for gate in fets.not_inside(openings).each_merged():
-            found.append((gate, f"{kind} gate", f"is not inside a closed {ring}"))
+            found.append((gate.bbox().center(), f"{kind} gate",
+                          f"is not inside a closed {ring}"))
     return found
 
 
-RULES = {"guard ring": guard_ring}
+def device_nets(layers):
+    """{gate box: (gate, source, drain) net ids} of every MOS device, nfet or pfet,
+    extracted flat."""
+    l2n = db.LayoutToNetlist("intent", 0.001)     # the unit only scales W and L, unused here
+    # Registering moves a Region into the extractor's store, where it dies with the
+    # extractor. Register copies.
+    copies = {name: region.dup() for name, region in layers.items()}
+    copies["gate"] = layers["poly"] & layers["diff"]
+    copies["sd"] = layers["diff"] - layers["poly"]
+    for name, region in copies.items():
+        l2n.register(region, name)
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                        {"SD": copies["sd"], "G": copies["gate"], "P": copies["poly"]})
+
+    # diffusion and poly up through the metals, and the taps
+    stack = [copies[name] for name in
+             ("sd", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")]
+    for region in stack + [copies["poly"], copies["tap"]]:
+        l2n.connect(region)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(copies["poly"], copies["licon"])
+    l2n.connect(copies["tap"], copies["licon"])
+    l2n.extract_netlist()
+
+    nets = {}
+    for circuit in l2n.netlist().each_circuit():
+        for device in circuit.each_device():
+            gate = db.Region()
+            for shapes in l2n.shapes_of_terminal(device.terminal_ref("G")).values():
+                gate += shapes
+            nets[gate.bbox()] = tuple(device.net_for_terminal(terminal).cluster_id
+                                      for terminal in ("G", "S", "D"))
+    return nets
+
+
+def dummy_gates(layers):
+    """Both ends of every row of matched devices are dummy gates. A row is one diffusion
+    with its gates, a dummy is a device whose source and drain are one net, and a row is
+    matched when its other gates make two or more devices."""
+    nets_at = device_nets(layers)
+    gates = layers["poly"] & layers["diff"]
+    found = []
+    for row in layers["diff"].each_merged():
+        row_gates = sorted(gates.interacting(db.Region(row)).each_merged(),
+                           key=lambda gate: gate.bbox().center().x)
+        # a gate the extractor made no device of is no dummy
+        devices = [nets_at.get(gate.bbox()) for gate in row_gates]
+        dummy = [bool(nets and nets[1] == nets[2]) for nets in devices]
+        matched = {(nets[0], frozenset(nets[1:]))
+                   for nets, shorted in zip(devices, dummy) if nets and not shorted}
+        if len(matched) < 2:
+            continue
+        for end, index in (("left", 0), ("right", -1)):
+            if not dummy[index]:
+                found.append((row.bbox().p1, "row", f"has no dummy gate at its {end} end"))
+    return found
+
+
+RULES = {"guard ring": guard_ring, "dummy gates": dummy_gates}
 
 
 def check(path):
@@ -90,12 +158,10 @@ def check(path):
     cell, dbu, layers = load(path)
     lines = []
     for rule, function in RULES.items():
-        found = sorted(function(layers), key=lambda v: (v[1], v[0].bbox().bottom,
-                                                        v[0].bbox().left))
-        for shape, what, wrong in found:
-            centre = shape.bbox().center()
-            lines.append(f"intent {cell}: {rule}: {what} at ({centre.x * dbu:.3f}, "
-                         f"{centre.y * dbu:.3f}) um {wrong}")
+        found = sorted(function(layers), key=lambda v: (v[1], v[0].y, v[0].x, v[2]))
+        for point, what, wrong in found:
+            lines.append(f"intent {cell}: {rule}: {what} at ({point.x * dbu:.3f}, "
+                         f"{point.y * dbu:.3f}) um {wrong}")
     return cell, lines
 
 

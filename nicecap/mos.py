@@ -28,6 +28,7 @@ class MosRow:
     outline: Rect               # everything the row painted but its n-well
     dummy_gates: list           # the dummies' poly over the diffusion (none without)
     dummy_m1: list              # the dummies' gate pads in metal1, left then right
+    gate_pads: list = None      # each gate's own metal1 pad, when gates are not barred
 
     @property
     def sources(self):
@@ -54,7 +55,7 @@ def check_size(kind, w_nm, l_nm, fingers):
                          f"{R.MOS_L_MIN / 1000:g} um (poly.1a)")
 
 
-def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
+def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_bar=True):
     """Paint `fingers` upright gates, diffusion lower-left at (x0, y0); return the MosRow.
 
     With dummies, one more gate at each end has its two sides strapped in metal1 and its
@@ -68,6 +69,11 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
     pitch = R.LICON + 2 * gap + l_nm              # contact to contact
     assert R.LICON + 2 * gap >= R.DIFF_EXT_GATE      # poly.7 between gates
     assert gap + R.LICON + end >= R.DIFF_EXT_GATE    # poly.7 at the row ends
+
+    pad_w = max(l_nm, R.LICON + 2 * R.POLY_ENC_LICON)
+    if not gate_bar and pitch - pad_w < R.POLY_SPACE:
+        raise ValueError(f"gate length {l_nm / 1000:g} um is too short for a contact on "
+                         f"every gate (poly.2 between the pads)")
 
     nd = 1 if dummies else 0
     slots = fingers + 2 * nd                      # gates, dummies included
@@ -104,13 +110,17 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
             cell.paint("poly", Rect(gx, y0 + w_nm, gx + l_nm, bar_y0))
 
     # gate bar
-    mid0 = gates[0].x0 + l_nm // 2
-    mid1 = gates[-1].x0 + l_nm // 2
-    pcx0 = snap_down(mid0 - R.LICON // 2)
-    pcx1 = pcx0 + (mid1 - mid0) + R.LICON
-    pc = Rect(pcx0, pc0, pcx1, pc0 + R.LICON)
-    bar = Rect(pc.x0 - R.POLY_ENC_LICON, bar_y0, pc.x1 + R.POLY_ENC_LICON, bar_y1)
-    gate_m1 = _poly_contact(cell, pc, bar)
+    gate_m1, gate_pads = None, None
+    if gate_bar:
+        mid0 = gates[0].x0 + l_nm // 2
+        mid1 = gates[-1].x0 + l_nm // 2
+        pcx0 = snap_down(mid0 - R.LICON // 2)
+        pcx1 = pcx0 + (mid1 - mid0) + R.LICON
+        pc = Rect(pcx0, pc0, pcx1, pc0 + R.LICON)
+        bar = Rect(pc.x0 - R.POLY_ENC_LICON, bar_y0, pc.x1 + R.POLY_ENC_LICON, bar_y1)
+        gate_m1 = _poly_contact(cell, pc, bar)
+    else:
+        gate_pads = [_gate_contact(cell, g, pc0) for g in gates]
 
     # dummy gate pads and straps
     dummy_m1 = []
@@ -131,7 +141,22 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False):
     outline = bbox(r for layer, r in cell.shapes[first_shape:] if layer != "nwell")
     real = strips[nd:len(strips) - nd]
     return MosRow(kind, w_nm, l_nm, fingers, diff, real, gates, gate_m1, outline,
-                  dummy_gates, dummy_m1)
+                  dummy_gates, dummy_m1, gate_pads)
+
+
+def _gate_contact(cell, gate, pc0):
+    """A contact on one gate, its lower edge at pc0; return the metal1 pad (not yet at m1.6)."""
+    mid = gate.x0 + gate.w // 2
+    x0 = snap_down(mid - R.LICON // 2)
+    pc = Rect(x0, pc0, x0 + R.LICON, pc0 + R.LICON)
+    cell.paint("poly", Rect(min(gate.x0, pc.x0 - R.POLY_ENC_LICON), pc.y0 - R.POLY_ENC_LICON_1D,
+                            max(gate.x1, pc.x1 + R.POLY_ENC_LICON), pc.y1 + R.POLY_ENC_LICON_1D))
+    cell.paint("pc", pc)
+    cell.paint("li", pc.grown(0, R.LI_ENC_LICON_1D))
+    cell.paint("mcon", pc)
+    m1 = pc.grown(R.M1_ENC_MCON, R.M1_ENC_MCON_1D)
+    cell.paint("m1", m1)
+    return m1
 
 
 def _poly_contact(cell, pc, poly):

@@ -59,6 +59,18 @@ M2_W = 140              # m2.1: min. metal2 width
 M2_SPACE = 140          # m2.2: min. metal2 spacing
 M2_AREA_NM2 = 67600        # m2.6: min. metal2 area, 0.0676 um2
 
+# section via2
+VIA2 = 200              # via2.1a: via2 size
+VIA2_M2_ENC = 40        # via2.4: metal2 enclosure of via2
+VIA2_M2_ENC_1D = 85     # via2.4a: metal2 enclosure of via2, on two opposite edges
+VIA2_M3_ENC = 65        # met3.4: metal3 enclosure of via2
+VIA2_DRAWN = VIA2 + 2 * VIA2_M2_ENC   # Magic's drawn via2: the cut with its metal2 enclosure
+
+# section m3
+M3_W = 300              # met3.1: min. metal3 width
+M3_SPACE = 300          # met3.2: min. metal3 spacing
+M3_AREA_NM2 = 240000    # met3.6: min. metal3 area, 0.24 um2
+
 # nfet_01v8 and pfet_01v8 limits. W stops at 0.42 um because the kit's Magic device
 # generator draws nothing narrower, although the models are binned from 0.36 um.
 MOS_W_MIN = 420

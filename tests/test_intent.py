@@ -7,16 +7,19 @@ import klayout.db as db
 import pytest
 
 from nicecap import magic
-from nicecap.geometry import GRID_NM, Cell, Rect
+from nicecap.geometry import GRID_NM, Cell, Rect, bbox
 from nicecap.intent import LAYERS
 from nicecap.mos import draw_row
 from nicecap.primitives.guardring import draw_ring
+from nicecap.route import VIA1_W, via1, wire
 from nicecap.rules import NWELL_ENC_NTAP
 
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON = os.environ.get("PYTHON_EXE") or "python3"
 RING_NM = 500
 RING_GAP = 300          # row outline to the ring's inner edge
+BUS_W = 300
+BUS_GAP = 200           # gate bar to the first bus, and bus to bus
 
 CASES = {
     # name: (row kind, ring kind, change to the ring)
@@ -28,10 +31,16 @@ CASES = {
 }
 
 
+def strip_via(cell, strip):
+    return via1(cell, strip.x0, strip.y0 + (strip.h - VIA1_W) // 2 // GRID_NM * GRID_NM)
+
+
 def ringed(name, row_kind, ring_kind, change):
-    """Two fingers of 1 um inside a guard ring, the ring changed as named."""
+    """A switch of two fingers of 1 um inside a guard ring, the ring changed as named."""
     cell = Cell(name)
     row = draw_row(cell, row_kind, 1000, 150, 2)
+    # sources joined in metal2, so both fingers make one device
+    wire(cell, "m2", strip_via(cell, row.sources[0]), strip_via(cell, row.sources[1]))
     inner = row.outline.grown(RING_GAP)
     first = len(cell.shapes)
     draw_ring(cell, ring_kind, inner, RING_NM)
@@ -55,11 +64,37 @@ def ringed(name, row_kind, ring_kind, change):
     return cell
 
 
+def matched(name):
+    """Two nfets of two fingers each, A B B A, with a dummy gate at each end, in a p-tap ring."""
+    cell = Cell(name)
+    row = draw_row(cell, "n", 1000, 150, 4, dummies=True)
+    strips = row.sd_m1
+    vias = [strip_via(cell, strip) for strip in strips]
+
+    # metal2 buses: sources on strips 1 and 3, the drain of A on 0 and 4, of B on 2
+    y = row.gate_m1.y1 + BUS_GAP
+    source = Rect(strips[1].x0, y, strips[3].x1, y + BUS_W)
+    y = source.y1 + BUS_GAP
+    drain = Rect(strips[0].x0, y, strips[4].x1, y + BUS_W)
+    for bus, ends in ((source, (1, 3)), (drain, (0, 4))):
+        cell.paint("m2", bus)
+        for i in ends:
+            wire(cell, "m2", vias[i], Rect(vias[i].x0, bus.y0, vias[i].x1, bus.y1))
+
+    # dummy gate pads down to the ring
+    inner = bbox(r for layer, r in cell.shapes).grown(RING_GAP)
+    bottom = draw_ring(cell, "ptap", inner, RING_NM)[0]
+    for pad in row.dummy_m1:
+        wire(cell, "m1", pad, Rect(pad.x0, bottom.y0, pad.x1, bottom.y1))
+    return cell
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("intent")
     for name, (row_kind, ring_kind, change) in CASES.items():
         magic.build(ringed(name, row_kind, ring_kind, change), out)
+    magic.build(matched("matched"), out)
     return out
 
 
@@ -73,6 +108,7 @@ def test_magic_writes_the_layers_the_rule_reads(built):
     deep = Cell("deep")
     deep.paint("dnwell", Rect(0, 0, 4000, 4000))
     deep.paint("nwell", Rect(-400, -400, 4400, 4400))
+    deep.paint("via2", Rect(1000, 1000, 1400, 1400))
     magic.build(deep, built)
     written = set()
     for name in ("pfet_ntap", "deep"):
@@ -136,6 +172,50 @@ def test_one_failing_cell_fails_the_run(built, order):
     code, out = intent(*(built / f"{name}.gds" for name in order))
     assert code == 1, out
     assert "intent nfet_ntap: FAIL (2)" in out and "intent nfet_ptap: pass" in out
+
+
+def test_matched_row_with_dummies_passes(built):
+    code, out = intent(built / "matched.gds")
+    assert code == 0 and "intent matched: pass" in out, out
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_matched_row_without_a_dummy_fails(built, tmp_path, end):
+    # the poly of the end gate taken out
+    layout = db.Layout()
+    layout.read(str(built / "matched.gds"))
+    top = layout.top_cell()
+    top.name = f"matched_{end}"
+    poly = layout.layer(*LAYERS["poly"])
+    region = db.Region(top.begin_shapes_rec(poly))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
+    gates = sorted((region & diff).each(), key=lambda gate: gate.bbox().left)
+    gate = gates[0] if end == "left" else gates[-1]
+    kept = region - region.interacting(db.Region(gate))
+    top.shapes(poly).clear()
+    top.shapes(poly).insert(kept)
+    layout.write(str(tmp_path / f"matched_{end}.gds"))
+    code, out = intent(tmp_path / f"matched_{end}.gds")
+    assert code == 1, out
+    assert (f"intent matched_{end}: dummy gates: row at (0.000, 0.000) um has no dummy gate "
+            f"at its {end} end") in out and f"intent matched_{end}: FAIL (1)" in out, out
+
+
+def test_one_device_needs_no_dummies(built, tmp_path):
+    code, out = intent(built / "nfet_ptap.gds")
+    assert code == 0 and "intent nfet_ptap: pass" in out, out
+
+    # with the sources apart the two fingers are two devices
+    layout = db.Layout()
+    layout.read(str(built / "nfet_ptap.gds"))
+    top = layout.top_cell()
+    top.name = "nfet_apart"
+    top.shapes(layout.layer(*LAYERS["met2"])).clear()
+    layout.write(str(tmp_path / "nfet_apart.gds"))
+    code, out = intent(tmp_path / "nfet_apart.gds")
+    assert code == 1, out
+    for end in ("left", "right"):
+        assert f"row at (0.000, 0.000) um has no dummy gate at its {end} end" in out, out
 
 
 def test_unreadable_files_are_errors(built, tmp_path):

@@ -3,14 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from nicecap.primitives import BY_NAME
-from nicecap.primitives.params import parse
+from nicecap.__main__ import instance_from_sch
+from nicecap.primitives import BY_NAME, BY_SYMBOL
+from nicecap.primitives.params import ParamError, parse
 
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
 
 
-def symbol(mod):
-    text = (XSCHEM / mod.SYMBOL).read_text()
+def symbol(name):
+    text = (XSCHEM / name).read_text()
     template = re.search(r'template="([^"]*)"', text).group(1)
     params = dict(w.split("=", 1) for w in template.split())
     params.pop("name")
@@ -18,17 +19,29 @@ def symbol(mod):
     return params, pins
 
 
-@pytest.mark.parametrize("name", sorted(BY_NAME))
+@pytest.mark.parametrize("name", sorted(BY_SYMBOL))
 def test_symbol_parameters_and_pins_match_python(name):
-    mod = BY_NAME[name]
-    params, pins = symbol(mod)
-    assert list(params) == list(mod.PARAMS)
+    mod, fixed = BY_SYMBOL[name]
+    params, pins = symbol(name)
+    assert list(params) == [p for p in mod.PARAMS if p not in fixed]
     assert pins == mod.PORTS
-    # symbol defaults match Python
-    assert parse(mod.PARAMS, params) == parse(mod.PARAMS, {})
+    # symbol defaults match Python, with what the symbol fixes
+    assert parse(mod.PARAMS, {**params, **fixed}) == parse(mod.PARAMS, fixed)
 
 
 @pytest.mark.parametrize("name", sorted(BY_NAME))
 def test_layout_labels_every_port_once(name):
     cell = BY_NAME[name].draw("x")
     assert sorted(lb.text for lb in cell.labels if lb.port) == sorted(BY_NAME[name].PORTS)
+
+
+def test_instance_cannot_contradict_its_symbol(tmp_path):
+    sch = tmp_path / "pair.sch"
+    sch.write_text("v {xschem version=3.4.7}\n"
+                   "C {diffpair_nfet.sym} 0 0 0 0 {name=x1 w_um=8 fingers=2}\n")
+    module, values = instance_from_sch(sch)
+    assert module.NAME == "diffpair" and values["kind"] == "nfet"
+    sch.write_text("v {xschem version=3.4.7}\n"
+                   "C {diffpair_nfet.sym} 0 0 0 0 {name=x1 kind=pfet w_um=8}\n")
+    with pytest.raises(ParamError, match="draws kind=nfet"):
+        instance_from_sch(sch)

@@ -1,4 +1,10 @@
-from . import guardring, tgate, tgate_tied
+from . import diffpair, guardring, tgate, tgate_tied
 
-BY_NAME = {m.NAME: m for m in (guardring, tgate, tgate_tied)}
-BY_SYMBOL = {m.SYMBOL: m for m in BY_NAME.values()}
+BY_NAME = {m.NAME: m for m in (diffpair, guardring, tgate, tgate_tied)}
+
+# symbol: (module, the parameters that the symbol fixes)
+BY_SYMBOL = {}
+for _m in BY_NAME.values():
+    _symbols = _m.SYMBOLS if hasattr(_m, "SYMBOLS") else {_m.SYMBOL: {}}
+    for _symbol, _fixed in _symbols.items():
+        BY_SYMBOL[_symbol] = (_m, _fixed)

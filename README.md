@@ -10,7 +10,9 @@ bodies on the rails (`tgate`) or tied to its driven side (`tgate_tied`, the sign
 `tgate_io`, which meets its rows at every corner; datasheet in `doc/tgate.md`). In sign-off
 both switches pass DRC, LVS and extraction; the guard rings pass DRC and extraction, and
 their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
-stand-in check, `nicecap/wirecheck.py`). Everything not yet built or not yet met is listed,
+stand-in check, `nicecap/wirecheck.py`). The common-centroid differential pair (`diffpair`,
+signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet in
+`doc/diffpair.md`) meets its offset rows. Everything not yet built or not yet met is listed,
 with its reason, in `signoff/pending`.
 
 ## The commands
@@ -19,7 +21,9 @@ with its reason, in `signoff/pending`.
     make test     # the tests, the build, and `signoff run` on every configuration;
                   # fails when signoff fails, and prints signoff/pending
     make check-intent   # builds the signed-off cells, then checks that every gate is
-                        # inside a closed tap ring of its type (nicecap/intent.py)
+                        # inside a closed tap ring of its type and that every row of
+                        # matched devices ends in a dummy gate at both ends
+                        # (nicecap/intent.py)
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
 `build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. When xschem fails, make
@@ -61,13 +65,15 @@ From Python:
 | `guardring` | kind (ptap, ntap), inner_w_um, inner_h_um, ring_um | tap |
 | `tgate` | wn_um, wp_um (total widths), l_um, fingers | a b en enb vdd vss |
 | `tgate_tied` | as `tgate`; both bodies on a, the nfet in deep n-well | a b en enb vss |
+| `diffpair` | kind (nfet, pfet; set by the symbol `diffpair_nfet` or `diffpair_pfet`), w_um (a side), l_um, fingers (a side, a multiple of 4), rows (1, 2) | d1 d2 g1 g2 s b |
 
 ## Layout
 
     nicecap/      geometry (integer nm, 5 nm grid), rules (the kit's numbers with their rule
                   names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
                   vias), primitives/ (one module each), wirecheck (guard-ring stand-in check),
-                  intent (layout rules on the GDS in KLayout: every gate in a closed tap ring)
+                  intent (layout rules on the GDS in KLayout: every gate in a closed tap ring,
+                  dummy gates at both ends of a row of matched devices)
     xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
     benches/      ngspice decks that signoff runs on the extracted cells
     signoff/      NAME.toml, the locked NAME.limits.toml copies, pending; crossings/ holds
