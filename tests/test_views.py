@@ -4,10 +4,16 @@ from pathlib import Path
 import pytest
 
 from nicecap.__main__ import instance_from_sch
-from nicecap.primitives import BY_NAME, BY_SYMBOL
+from nicecap.primitives import BY_SYMBOL
 from nicecap.primitives.params import ParamError, parse
 
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
+
+
+def ports(mod, fixed):
+    """The ports a primitive draws; one whose rail follows its kind lists them by kind."""
+    by_kind = getattr(mod, "PORTS_BY_KIND", None)
+    return by_kind[fixed["kind"]] if by_kind else mod.PORTS
 
 
 def symbol(name):
@@ -24,15 +30,16 @@ def test_symbol_parameters_and_pins_match_python(name):
     mod, fixed = BY_SYMBOL[name]
     params, pins = symbol(name)
     assert list(params) == [p for p in mod.PARAMS if p not in fixed]
-    assert pins == mod.PORTS
+    assert pins == ports(mod, fixed)
     # symbol defaults match Python, with what the symbol fixes
     assert parse(mod.PARAMS, {**params, **fixed}) == parse(mod.PARAMS, fixed)
 
 
-@pytest.mark.parametrize("name", sorted(BY_NAME))
+@pytest.mark.parametrize("name", sorted(BY_SYMBOL))
 def test_layout_labels_every_port_once(name):
-    cell = BY_NAME[name].draw("x")
-    assert sorted(lb.text for lb in cell.labels if lb.port) == sorted(BY_NAME[name].PORTS)
+    mod, fixed = BY_SYMBOL[name]
+    cell = mod.draw("x", **fixed)
+    assert sorted(lb.text for lb in cell.labels if lb.port) == sorted(ports(mod, fixed))
 
 
 def test_instance_cannot_contradict_its_symbol(tmp_path):

@@ -12,7 +12,9 @@ both switches pass DRC, LVS and extraction; the guard rings pass DRC and extract
 their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
 stand-in check, `nicecap/wirecheck.py`). The common-centroid differential pair (`diffpair`,
 signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet in
-`doc/diffpair.md`) meets its offset rows. Everything not yet built or not yet met is listed,
+`doc/diffpair.md`) meets its offset rows, and the wide-swing cascode current mirror
+(`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror; datasheet in `doc/mirror.md`) its
+ratio, output-resistance and mismatch rows. Everything not yet built or not yet met is listed,
 with its reason, in `signoff/pending`.
 
 ## The commands
@@ -66,6 +68,7 @@ From Python:
 | `tgate` | wn_um, wp_um (total widths), l_um, fingers | a b en enb vdd vss |
 | `tgate_tied` | as `tgate`; both bodies on a, the nfet in deep n-well | a b en enb vss |
 | `diffpair` | kind (nfet, pfet; set by the symbol `diffpair_nfet` or `diffpair_pfet`), w_um (a side), l_um, fingers (a side, a multiple of 4), rows (1, 2) | d1 d2 g1 g2 s b |
+| `mirror` | kind (nmos, pmos; set by the symbol `mirror_nmos` or `mirror_pmos`), w_um, l_um (a mirror finger), wc_um, lc_um (a cascode finger), units (fingers of M1, even), k (ratio) | iin iout vcas, and vss (nmos) or vdd (pmos) |
 
 ## Layout
 
