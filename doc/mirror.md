@@ -86,7 +86,7 @@ to 1.2 V (`mirror_n`, the output resistance falls to 10.3 Mohm at 0.85 V) and fr
 
 ## Figures
 
-From `signoff run signoff/primitives.toml` on commit COMMIT, 2026-12-20, extracted netlists.
+From `signoff run signoff/primitives.toml` on commit cb7652d, 2026-12-20, extracted netlists.
 The ratio error is the largest |Iout / (k Iin) - 1| over the output range in 20 mV steps. The
 output resistance comes from an AC analysis at the middle of the range.
 
