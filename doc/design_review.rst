@@ -29,9 +29,12 @@ narrow case, and low where nothing in the design changes.
      - Error budget of 16 \|Vos\| + 8 \|q\|/F plus the ratio errors; offset-compensated
        integrator; nfet switches with half-size dummies on the summing node;
        bottom-plate sampling; fully differential as the fallback.
-     - The model's Vos and q terms and the study's budget at every corner; rows
-       track_g1 and track_steps over 40 samples.
-     - not built yet
+     - The model's offset schemes and injection term (``tests/test_model.py``) and the
+       budget at every corner in the decision-rule study; rows track_g1 and track_steps
+       over 40 samples.
+     - model and study in place: only input offset storage meets the budget (0.38 to
+       0.45 % of FS at the five corners with plausible terms); the circuit's rows not
+       built yet
    * - R2
      - A held 8 U_lim at g = 1/8 drives w to exactly V_max, so after a long hold
        the margin is below one sigma of the gA/F ratio.
@@ -39,8 +42,9 @@ narrow case, and low where nothing in the design changes.
      - The overload input holds each level for exactly floor(3 tau) cycles from
        rest, then the reversed level as long; the 10 tau peak is information only.
      - The transfer bench's overload segment (row overload); the model's margin
-       at 3 tau.
-     - not built yet
+       at 3 tau (``tests/test_model.py``, the decision-rule study).
+     - model in place: a floor(3 tau) hold from rest peaks at 0.2894 V at tau = 5; the
+       circuit's row not built yet
    * - R3
      - Settling is set in phi2 on an Inc into g = 1, where beta is smallest, not
        by the phi1 load.
@@ -64,18 +68,22 @@ narrow case, and low where nothing in the design changes.
      - high: w leaves the allowed range or g chatters.
      - Look-ahead rule; V_hi = V_max less 3 sigma and the prediction error;
        2 (V_lo + 3 sigma) < V_hi - 3 sigma; rows comp_trip_hi and comp_trip_lo.
-     - Model tests just past and short of each threshold; the comparator rows; row
-       overload.
-     - not built yet
+     - Model tests just past and short of each threshold, with comparator offsets
+       (``tests/test_model.py``); the decision-rule study's guard bands; the comparator
+       rows; row overload.
+     - model and study in place: at tau = 5 the look-ahead rule needs V_lo of 0.06 V,
+       not 0.11 V, or the overload input takes w to 0.3254 V; the circuit's rows not
+       built yet
    * - R6
      - One g register cannot serve A, which needs g[n+1], and C, which needs g[n]:
        on a Dec the C array dumps 47 % of FS wrong.
      - high: every g change corrupts the output.
      - Every A unit samples in phi1 and g[n+1] selects which dump; C selects with
        g[n] when it samples; the register updates at the phi1-to-phi2 boundary.
-     - A transfer case with a step at each level in both directions; row
-       logic_pattern.
-     - not built yet
+     - The model's A array selected by g[n+1] and C by g[n], tested with a staircase that
+       visits every g (``tests/test_model.py``); a transfer case with a step at each level
+       in both directions; row logic_pattern.
+     - model in place; the circuit's rows not built yet
    * - R7
      - A transfer run costs minutes and faults re-ran 40-sample rows, so CI
        broke 60 minutes.
@@ -135,8 +143,10 @@ narrow case, and low where nothing in the design changes.
      - Units of 18 to 20 um, fixed by the model's Monte Carlo; ratio errors in the
        budget; the op-amp's load grows to 8 to 11 pF.
      - Row caparray_ratio_mc over 40 samples; the model's Monte Carlo in the
-       study; rows track_g1, track_steps and mc_yield.
-     - not built yet
+       decision-rule study; rows track_g1, track_steps and mc_yield.
+     - study in place: the kit's cap_mim_m3_1 draws 0.47 % / sqrt(W L) (sw_mm_cmim), not
+       2.8 %, so mismatch no longer sets the unit; the charge on the summing node does,
+       and 18 um is kept; the circuit's rows not built yet
    * - R14
      - The locked overload bar (0.4 V) is the first plan's V_max, so a V_max of
        0.3 V reads like easing it.
@@ -198,9 +208,11 @@ narrow case, and low where nothing in the design changes.
      - high: 6 mV of offset gives 48 mV of x^, twice the limit.
      - Before the op-amp is drawn, the study chooses an offset scheme in which
        what C and Bd sample carries no Vos, and the model carries its phases.
-     - The model's budget check (written into the pending reasons of the op-amp
-       and the model).
-     - not built yet; the case holds for the plan
+     - The model's offset schemes (``tests/test_model.py``) and the decision-rule
+       study's budget.
+     - the case holds for the plan (cds puts 8 vos into x^ at g = 1/8, 6.471 % of FS
+       at 15 mV); the study chose input offset storage in its own phase, which the
+       op-amp must implement; the circuit not built yet
    * - C3
      - rst resets the registers only, so B1 and B2 keep their charge and x^
        decays over tens of cycles; at power-up w may start beyond V_max.

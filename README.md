@@ -78,9 +78,13 @@ From Python:
                   intent (layout rules on the GDS in KLayout: every gate in a closed tap ring,
                   dummy gates at both ends of a row of matched devices)
     xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
+    nicecap/model.py, peak.py
+                  the reference model of the companding accumulator (python -m nicecap.model
+                  --input u.csv writes n, u, g, bo, w, xhat, x a cycle) and the bang-bang
+                  peak metric
     benches/      ngspice decks that signoff runs on the extracted cells
     signoff/      NAME.toml, the locked NAME.limits.toml copies, pending; crossings/ holds
                   the corner crossings, run outside CI
     tests/        pytest; tests/cases/ the project's own inputs, tests/faults/ planted bugs
     doc/          the design review table (design_review.rst), the datasheets and their
-                  plot generators
+                  plot generators, the decision-rule study and its generator
