@@ -10,7 +10,7 @@ threshold of 0.11 V lets the state pass V_max on the overload input, and the pla
 mismatch coefficient is six times the kit's.
 
 Every figure below comes from `python3 doc/study_decision_rule.py SECTION` on commit
-COMMIT (2026-12-20), which runs the reference model `nicecap/model.py`; the section is named
+a61b559 (2026-12-20), which runs the reference model `nicecap/model.py`; the section is named
 with each table. V_max = 0.3 V, U_lim = V_max F/A = 37.5 mV and FS = 8 V_max = 2.4 V
 throughout.
 
