@@ -10,7 +10,7 @@ LAYERS = frozenset({
     "ndc", "pdc",
     "psd", "nsd", "psc", "nsc",
     "poly", "pc",
-    "li", "mcon", "m1", "via1", "m2", "via2", "m3",
+    "li", "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4", "mimcap", "mimcc",
 })
 
 

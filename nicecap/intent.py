@@ -1,7 +1,10 @@
+import collections
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from .geometry import GRID_NM
 
 # GDS layer and datatype, as Magic writes them for sky130A
 LAYERS = {
@@ -18,6 +21,7 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "capm": (89, 44),        # mimcap
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -65,10 +69,20 @@ def holes(ring):
     return ring.holes()
 
 
-# RULES
-# Each takes the layers and returns (point, what is there, what is wrong) per violation.
+def at(point, dbu):
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
 
-def guard_ring(layers):
+
+def located(found, dbu):
+    """Messages of (point, what is there, what is wrong) violations, by what, y and x."""
+    found = sorted(found, key=lambda v: (v[1], v[0].y, v[0].x, v[2]))
+    return [f"{what} at {at(point, dbu)} {wrong}" for point, what, wrong in found]
+
+
+# RULES
+# Each takes the layers and the database unit in um and returns a message per violation.
+
+def guard_ring(layers, dbu):
     """Every gate inside a hole of a closed tap ring: p-tap for an nfet, n-tap for a pfet.
     An nfet in a p-well isolated by deep n-well needs its ring inside the deep n-well too,
     because a substrate ring outside does not tap that p-well."""
@@ -88,7 +102,7 @@ def guard_ring(layers):
         for gate in fets.not_inside(openings).each_merged():
             found.append((gate.bbox().center(), f"{kind} gate",
                           f"is not inside a closed {ring}"))
-    return found
+    return located(found, dbu)
 
 
 def device_nets(layers):
@@ -127,7 +141,7 @@ def device_nets(layers):
     return nets
 
 
-def dummy_gates(layers):
+def dummy_gates(layers, dbu):
     """Both ends of every row of matched devices are dummy gates. A row is one diffusion
     with its gates, a dummy is a device whose source and drain are one net, and a row is
     matched when its other gates make two or more devices."""
@@ -147,10 +161,52 @@ def dummy_gates(layers):
         for end, index in (("left", 0), ("right", -1)):
             if not dummy[index]:
                 found.append((row.bbox().p1, "row", f"has no dummy gate at its {end} end"))
+    return located(found, dbu)
+
+
+def distinct(values, tolerance):
+    """The values apart by more than `tolerance`, each the lowest of its group."""
+    out = []
+    for value in sorted(values):
+        if not out or value - out[-1] > tolerance:
+            out.append(value)
+    return out
+
+
+def dummy_units(layers, dbu):
+    """Every capacitor array is a full grid of units of one size, three or more rows and
+    columns, so that its outer ring can be dummies. A unit is one merged MIM cap region."""
+    units = sorted((polygon.bbox() for polygon in layers["capm"].each_merged()),
+                   key=lambda box: (box.center().y, box.center().x))
+    if len(units) < 2:
+        return []
+    centres = [box.center() for box in units]
+
+    # positions on the distinct centres
+    tolerance = round(GRID_NM / 1000 / dbu)
+    columns = distinct((centre.x for centre in centres), tolerance)
+    rows = distinct((centre.y for centre in centres), tolerance)
+    found = []
+    if len(rows) < 3 or len(columns) < 3:
+        found.append(f"the array of {len(rows)} x {len(columns)} units has no ring of dummies")
+    for j, y in enumerate(rows):
+        for i, x in enumerate(columns):
+            if not any(abs(centre.x - x) <= tolerance and abs(centre.y - y) <= tolerance
+                       for centre in centres):
+                found.append(f"no unit at column {i}, row {j} ({at(db.Point(x, y), dbu)})")
+
+    # sizes against the most common
+    sizes = collections.Counter((box.width(), box.height()) for box in units)
+    (width, height), _ = sizes.most_common(1)[0]
+    for box in units:
+        if (box.width(), box.height()) != (width, height):
+            found.append(f"unit at {at(box.center(), dbu)} is {box.width() * dbu:.3f} x "
+                         f"{box.height() * dbu:.3f} um, not {width * dbu:.3f} x "
+                         f"{height * dbu:.3f} um")
     return found
 
 
-RULES = {"guard ring": guard_ring, "dummy gates": dummy_gates}
+RULES = {"guard ring": guard_ring, "dummy gates": dummy_gates, "dummy units": dummy_units}
 
 
 def check(path):
@@ -158,10 +214,8 @@ def check(path):
     cell, dbu, layers = load(path)
     lines = []
     for rule, function in RULES.items():
-        found = sorted(function(layers), key=lambda v: (v[1], v[0].y, v[0].x, v[2]))
-        for point, what, wrong in found:
-            lines.append(f"intent {cell}: {rule}: {what} at ({point.x * dbu:.3f}, "
-                         f"{point.y * dbu:.3f}) um {wrong}")
+        for message in function(layers, dbu):
+            lines.append(f"intent {cell}: {rule}: {message}")
     return cell, lines
 
 

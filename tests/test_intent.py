@@ -20,6 +20,10 @@ RING_NM = 500
 RING_GAP = 300          # row outline to the ring's inner edge
 BUS_W = 300
 BUS_GAP = 200           # gate bar to the first bus, and bus to bus
+CAP_UNIT = 2000
+CAP_M3 = 200            # metal3 beyond the cap
+CAP_GAP = 1200          # metal3 to metal3, so 1.4 um from a cap to the next metal3 (capm.11)
+CAP_PITCH = CAP_UNIT + 2 * CAP_M3 + CAP_GAP
 
 CASES = {
     # name: (row kind, ring kind, change to the ring)
@@ -28,6 +32,15 @@ CASES = {
     "nfet_ntap": ("n", "ntap", "well ring"),
     "pfet_ntap": ("p", "ntap", None),
     "pfet_ptap": ("p", "ptap", None),
+}
+
+ARRAYS = {
+    # name: (columns, rows, unit left out, unit 0.5 um shorter)
+    "caps": (4, 3, None, None),
+    "caps_missing": (4, 3, (3, 0), None),
+    "caps_short": (4, 3, None, (0, 1)),
+    "caps_square": (2, 2, None, None),
+    "caps_one": (1, 1, None, None),
 }
 
 
@@ -89,12 +102,33 @@ def matched(name):
     return cell
 
 
+def capacitors(name, columns, rows, missing, short):
+    """MIM units of 2 um on a regular pitch, one left out and one shorter as named."""
+    cell = Cell(name)
+    for row in range(rows):
+        for column in range(columns):
+            if (column, row) == missing:
+                continue
+            x, y = column * CAP_PITCH, row * CAP_PITCH
+            cap = Rect(x, y, x + CAP_UNIT, y + CAP_UNIT)
+            # shortened about its centre, so it stays on the grid
+            if (column, row) == short:
+                cap = cap.grown(0, -250)
+            cell.paint("m3", cap.grown(CAP_M3))
+            cell.paint("mimcap", cap)
+            contact = cell.paint("mimcc", cap.grown(-200))
+            cell.paint("m4", contact.grown(100))
+    return cell
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("intent")
     for name, (row_kind, ring_kind, change) in CASES.items():
         magic.build(ringed(name, row_kind, ring_kind, change), out)
     magic.build(matched("matched"), out)
+    for name, shape in ARRAYS.items():
+        magic.build(capacitors(name, *shape), out)
     return out
 
 
@@ -111,7 +145,7 @@ def test_magic_writes_the_layers_the_rule_reads(built):
     deep.paint("via2", Rect(1000, 1000, 1400, 1400))
     magic.build(deep, built)
     written = set()
-    for name in ("pfet_ntap", "deep"):
+    for name in ("pfet_ntap", "deep", "caps"):
         layout = db.Layout()
         layout.read(str(built / f"{name}.gds"))
         assert [c.name for c in layout.top_cells()] == [name]
@@ -216,6 +250,24 @@ def test_one_device_needs_no_dummies(built, tmp_path):
     assert code == 1, out
     for end in ("left", "right"):
         assert f"row at (0.000, 0.000) um has no dummy gate at its {end} end" in out, out
+
+
+@pytest.mark.parametrize("name, words", [
+    ("caps", "intent caps: pass"),
+    ("caps_missing", "dummy units: no unit at column 3, row 0 ((11.800, 1.000) um)"),
+    ("caps_short", "dummy units: unit at (1.000, 4.600) um is 2.000 x 1.500 um, "
+                   "not 2.000 x 2.000 um"),
+    ("caps_square", "dummy units: the array of 2 x 2 units has no ring of dummies"),
+    ("caps_one", "intent caps_one: pass"),
+    ("nfet_ptap", "intent nfet_ptap: pass"),
+])
+def test_dummy_units(built, name, words):
+    code, out = intent(built / f"{name}.gds")
+    assert words in out, out
+    if "pass" in words:
+        assert code == 0, out
+    else:
+        assert code == 1 and f"intent {name}: FAIL (1)" in out, out
 
 
 def test_unreadable_files_are_errors(built, tmp_path):

@@ -11,7 +11,9 @@ XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
 
 
 def ports(mod, fixed):
-    """The ports a primitive draws; one whose rail follows its kind lists them by kind."""
+    """The ports a primitive draws, where they follow what its symbol fixes."""
+    if callable(getattr(mod, "ports", None)):
+        return mod.ports(fixed)
     by_kind = getattr(mod, "PORTS_BY_KIND", None)
     return by_kind[fixed["kind"]] if by_kind else mod.PORTS
 

@@ -1,6 +1,6 @@
-from . import diffpair, guardring, mirror, tgate, tgate_tied
+from . import caparray, diffpair, guardring, mirror, tgate, tgate_tied
 
-BY_NAME = {m.NAME: m for m in (diffpair, guardring, mirror, tgate, tgate_tied)}
+BY_NAME = {m.NAME: m for m in (caparray, diffpair, guardring, mirror, tgate, tgate_tied)}
 
 # symbol: (module, the parameters that the symbol fixes)
 BY_SYMBOL = {}

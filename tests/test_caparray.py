@@ -1,0 +1,108 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from nicecap.primitives import caparray
+from nicecap.primitives.params import ParamError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous"
+
+
+@pytest.mark.parametrize("bits", [2, 3, 4, 5, 6])
+def test_every_bit_sits_about_the_centre(bits):
+    rows, columns = caparray.grid(bits)
+    where = caparray.placement(bits)
+    assert sorted(where) == [(r, c) for r in range(rows) for c in range(columns)]
+    units = caparray.bit_units(bits)
+    for k in range(bits):
+        cells = [cell for cell, bit in where.items() if bit == k]
+        assert len(cells) == units[k]
+        if units[k] > 1:
+            assert sum(2 * r - rows + 1 for r, _ in cells) == 0
+            assert sum(2 * c - columns + 1 for _, c in cells) == 0
+    # the two one-unit bits mirror each other through the centre
+    (r0, c0), = [cell for cell, bit in where.items() if bit == 0]
+    (r1, c1), = [cell for cell, bit in where.items() if bit == 1]
+    assert (r0 + r1, c0 + c1) == (rows - 1, columns - 1)
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"unit_um": "1.995"}, "smallest cap_mim_m3_1"),
+    ({"bits": "7"}, "one of"),
+    ({"bits": "1"}, "one of"),
+    ({"unit_um": "x"}, "not a length"),
+])
+def test_bad_parameter_refused(values, words):
+    with pytest.raises(ParamError, match=words):
+        caparray.draw("a", **values)
+
+
+def test_smallest_unit_is_drawn():
+    cell = caparray.draw("a", unit_um="2", bits="2")
+    assert sum(1 for layer, _ in cell.shapes if layer == "mimcap") == 2 + 10
+
+
+def kit_parameter(name):
+    text = (KIT / "parameters_cap_nom.spice").read_text()
+    m = re.search(rf"\.param {name} = \{{(\d[0-9.]*(?:e[-+]?\d+)?)\+", text)
+    assert m, f"no {name} in the kit"
+    return float(m.group(1))
+
+
+def mismatch_coefficient():
+    text = (KIT / "models_global.spice").read_text()
+    m = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", text)
+    assert m, "no sw_mm_cmim in the kit"
+    return float(m.group(1))
+
+
+def bench(*options):
+    p = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "caparray", *options],
+                       cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout
+
+
+def figure(text, corner, name):
+    line = next((ln for ln in text.splitlines() if ln.startswith(f"caparray {corner}:")), "")
+    m = re.search(rf"\b{name}=([-0-9.eE+]+)", line)
+    assert m, text
+    return float(m.group(1))
+
+
+@pytest.fixture(scope="module")
+def tt():
+    """Needs `make build`: the bench runs on the extracted caparray_ref."""
+    return bench("--corner", "tt", "--samples", "40")
+
+
+def test_unit_against_the_kit_area(tt):
+    # the model's own area figure with its width bias, 18 um units
+    area = kit_parameter("sw_cap_mim_ca") * (18 + kit_parameter("sw_cap_mim_dw") * 1e6) ** 2
+    assert 0.95 < figure(tt, "tt", "unit_ff") / (area * 1e15) < 1.05
+
+
+def test_msb_sigma_against_the_kit_coefficient(tt):
+    # sigma of C(bit 3) / (4 C(bit 0)): four units against one, sqrt(1/4 + 1) sigma_u; the
+    # extracted wiring, which does not vary, dilutes it by C(mim) / C(unit)
+    grown = 18 + kit_parameter("sw_cap_mim_dw") * 1e6
+    sigma_u = mismatch_coefficient() / grown * 100
+    mim_fF = kit_parameter("sw_cap_mim_ca") * grown ** 2 * 1e15
+    hand = math.sqrt(1 / 4 + 1) * sigma_u * mim_fF / figure(tt, "tt", "unit_ff")
+    line = next(ln for ln in tt.splitlines() if ln.startswith("caparray tt mismatch:"))
+    sigma = float(re.search(r"msb_ratio_err_pct=[^(]*\(sigma ([0-9.eE+-]+)\)", line).group(1))
+    assert 0.7 < sigma / hand < 1.3, (sigma, hand)
+
+
+def test_expanded_output_is_ratiometric_at_the_cap_high_corner(tt):
+    ss = bench("--corner", "ss_cold")
+    # bit 3 dumped into bit 0 as the feedback unit: x^ = 4 w within 1 %
+    msb = figure(ss, "ss_cold", "msb_ratio_err_pct")
+    assert abs(msb) < 1
+    # dividing the charge by the typical unit instead reads the cap-high corner high
+    assert figure(ss, "ss_cold", "unit_ff") / figure(tt, "tt", "unit_ff") - 1 > 0.05

@@ -14,7 +14,9 @@ stand-in check, `nicecap/wirecheck.py`). The common-centroid differential pair (
 signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet in
 `doc/diffpair.md`) meets its offset rows, and the wide-swing cascode current mirror
 (`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror; datasheet in `doc/mirror.md`) its
-ratio, output-resistance and mismatch rows. Everything not yet built or not yet met is listed,
+ratio, output-resistance and mismatch rows. The binary unit-capacitor array (`caparray`, the
+block's 4-bit array of 18 um MIM units and a 6-bit one; datasheet in `doc/caparray.md`) meets
+its ratio rows. Everything not yet built or not yet met is listed,
 with its reason, in `signoff/pending`.
 
 ## The commands
@@ -23,8 +25,9 @@ with its reason, in `signoff/pending`.
     make test     # the tests, the build, and `signoff run` on every configuration;
                   # fails when signoff fails, and prints signoff/pending
     make check-intent   # builds the signed-off cells, then checks that every gate is
-                        # inside a closed tap ring of its type and that every row of
-                        # matched devices ends in a dummy gate at both ends
+                        # inside a closed tap ring of its type, that every row of
+                        # matched devices ends in a dummy gate at both ends, and that
+                        # every MIM array has a full ring of equal dummy units
                         # (nicecap/intent.py)
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
@@ -68,6 +71,7 @@ From Python:
 | `tgate` | wn_um, wp_um (total widths), l_um, fingers | a b en enb vdd vss |
 | `tgate_tied` | as `tgate`; both bodies on a, the nfet in deep n-well | a b en enb vss |
 | `diffpair` | kind (nfet, pfet; set by the symbol `diffpair_nfet` or `diffpair_pfet`), w_um (a side), l_um, fingers (a side, a multiple of 4), rows (1, 2) | d1 d2 g1 g2 s b |
+| `caparray` | bits (2 to 6; set by the symbol `caparray4` or `caparray6`), unit_um | top b0 ... b(bits-1) vss |
 | `mirror` | kind (nmos, pmos; set by the symbol `mirror_nmos` or `mirror_pmos`), w_um, l_um (a mirror finger), wc_um, lc_um (a cascode finger), units (fingers of M1, even), k (ratio) | iin iout vcas, and vss (nmos) or vdd (pmos) |
 
 ## Layout
@@ -76,7 +80,8 @@ From Python:
                   names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
                   vias), primitives/ (one module each), wirecheck (guard-ring stand-in check),
                   intent (layout rules on the GDS in KLayout: every gate in a closed tap ring,
-                  dummy gates at both ends of a row of matched devices)
+                  dummy gates at both ends of a row of matched devices, a full ring of
+                  dummy units around a MIM array)
     xschem/       xschemrc over the kit's, primitive schematics and symbols, instance schematics
     nicecap/model.py, peak.py
                   the reference model of the companding accumulator (python -m nicecap.model
