@@ -42,8 +42,12 @@ let e2 = (v1 - v2) / (0.3 * 2) - 1
 let e3 = (v2 - v3) / (0.3 * 4) - 1
 let worst = max(abs(e1), max(abs(e2), abs(e3))) * 100
 let msb = e3 * 100
+let bit1 = e1 * 100
+let bit2 = e2 * 100
 echo "ratio_err_pct = $&worst"
 echo "msb_ratio_err_pct = $&msb"
+echo "bit1_err_pct = $&bit1"
+echo "bit2_err_pct = $&bit2"
 meas tran w0 find v(out2) at=0.9u
 meas tran w1 find v(out2) at=1.9u
 let bare_gain = (w0 - w1) / (0.1 * 7)
