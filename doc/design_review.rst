@@ -60,8 +60,12 @@ narrow case, and low where nothing in the design changes.
      - The bench's virtual-ground feedback is a cap_mim_m3_1 of the unit's size,
        so x^ is ratiometric.
      - Hand calculation of the charge-to-x^ conversion at the cap-high corner,
-       within 1 %.
-     - not built yet
+       within 1 % (``tests/test_caparray.py``).
+     - met for the array: with a unit of the layout as the feedback, bit 3 reads 4 units
+       within 0.012 % at ss_cold, where the unit is 12 % larger than at tt; a bare
+       cap_mim_m3_1 as the feedback reads 3.9 to 4.9 % high, since it lacks each drawn
+       unit's 28.6 fF of wiring, so the transfer bench must take its feedback unit from
+       the layout (``signoff run signoff/primitives.toml``, commit 55e13a5)
    * - R5
      - The plain rule overshoots V_max by up to one step; V_lo = V_hi/2 with a
        comparator 7 mV high lets an Inc double past V_max; a lowered V_hi chatters.
@@ -144,9 +148,10 @@ narrow case, and low where nothing in the design changes.
        budget; the op-amp's load grows to 8 to 11 pF.
      - Row caparray_ratio_mc over 40 samples; the model's Monte Carlo in the
        decision-rule study; rows track_g1, track_steps and mc_yield.
-     - study in place: the kit's cap_mim_m3_1 draws 0.47 % / sqrt(W L) (sw_mm_cmim), not
-       2.8 %, so mismatch no longer sets the unit; the charge on the summing node does,
-       and 18 um is kept; the circuit's rows not built yet
+     - caparray_ratio_mc met: 0.0297 % over 40 samples for 18 um units (commit 55e13a5);
+       the kit's cap_mim_m3_1 draws 0.47 % / sqrt(W L) (sw_mm_cmim), not 2.8 %, so
+       mismatch no longer sets the unit; the charge on the summing node does, and 18 um
+       is kept (decision-rule study); the block's rows not built yet
    * - R14
      - The locked overload bar (0.4 V) is the first plan's V_max, so a V_max of
        0.3 V reads like easing it.
