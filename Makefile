@@ -5,11 +5,12 @@ XSCHEM_FLAGS := -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signed-off cells, one instance schematic each
-CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('signoff/primitives.toml', 'rb'))['library']['cells']))")
+# signed-off cells, one schematic each; some have no layout yet
+CELLS := $(shell $(PYTHON) -m nicecap.cells layout)
+SCHEMATICS := $(shell $(PYTHON) -m nicecap.cells schematic)
 MAGS := $(CELLS:%=build/mag/%.mag)
 GDSES := $(CELLS:%=build/mag/%.gds)
-SPICES := $(CELLS:%=build/spice/%.spice)
+SPICES := $(SCHEMATICS:%=build/spice/%.spice)
 LAYOUT_SRC := $(wildcard nicecap/*.py nicecap/primitives/*.py)
 SCHEM_SRC := $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
 

@@ -110,8 +110,10 @@ narrow case, and low where nothing in the design changes.
      - high: the op-amp is dead at the cold slow corner.
      - vcm = 0.45 V; pair L of 0.25 um or more; split common modes as the fallback.
      - Row opamp_tail at every corner; row opamp_gain_edges; the op-amp's corner
-       crossings.
-     - not built yet
+       crossings (``benches/opamp.sp``, ``signoff/crossings/opamp.toml``).
+     - met on the schematic: with the pair's body on its tail the tail keeps 67 mV at
+       ss_cold, and the gain at 0.15 V and 0.75 V is 63.8 dB or more at the five corners
+       and the four crossings; the layout not built yet
    * - R10
      - A 10/20 um transmission gate at mid-rail is 195 kohm at ss -40 °C, and an
        nfet alone is off there.
@@ -185,8 +187,13 @@ narrow case, and low where nothing in the design changes.
      - high: the sampled output is wrong by the ring, and the error is hidden.
      - The op-amp is stable in every switch configuration, gaps included; tight
        tolerances; clock edges from the logic's own drivers.
-     - Row opamp_pm_cycle; the transfer bench's one reltol 1e-5 comparison.
-     - not built yet
+     - Row opamp_pm_cycle (``benches/opamp.sp``: hold, autozero, integrate at an Inc
+       into g = 1 and at g = 1/8, and the gap); the transfer bench's one reltol 1e-5
+       comparison.
+     - op-amp met on the schematic: the smallest margin over the configurations is
+       67.7 deg; a first sizing with a larger nulling resistor was unstable in the light
+       loads of the autozero and gap configurations (-25 deg at ss_cold), which the bench
+       now covers; the layout and the block not built yet
    * - R18
      - A StrongARM's kickback of 17 to 23 fC moves the trip point by 26 mV or more
        when one input sits on a stiff source.

@@ -9,17 +9,17 @@ Each side is w_um in fingers of w_um/fingers, interdigitated ABBA (one row) or c
 with a dummy gate at each row end (M3: drain and source on s, gate on b) and a p-tap ring on b.} -100 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=\{l_um\}
-W=\{w_um/fingers\}
-nf=1
-mult=\{fingers\}
+W=\{w_um\}
+nf=\{fingers\}
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=M2
 L=\{l_um\}
-W=\{w_um/fingers\}
-nf=1
-mult=\{fingers\}
+W=\{w_um\}
+nf=\{fingers\}
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }

@@ -11,9 +11,9 @@ M5 and M6: the dummy gates at the ends of the cascode segments (M4 M3 M4), drain
 the mirror row's dummies, all on vdd, are left out; n-tap ring on vdd, all devices in its n-well.} -100 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=\{l_um\}
-W=\{w_um\}
-nf=1
-mult=\{units\}
+W=\{w_um*units\}
+nf=\{units\}
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
 L=\{l_um\}
-W=\{w_um\}
-nf=1
-mult=\{k*units\}
+W=\{w_um*k*units\}
+nf=\{k*units\}
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -35,9 +35,9 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3
 L=\{lc_um\}
-W=\{wc_um\}
-nf=1
-mult=\{units\}
+W=\{wc_um*units\}
+nf=\{units\}
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -47,9 +47,9 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l11 lab=x1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M4
 L=\{lc_um\}
-W=\{wc_um\}
-nf=1
-mult=\{k*units\}
+W=\{wc_um*k*units\}
+nf=\{k*units\}
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }

@@ -15,17 +15,17 @@ N 260 -170 260 30 {lab=b}
 N 220 30 260 30 {lab=b}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
 L=\{l_um\}
-W=\{wn_um/fingers\}
-nf=1
-mult=\{fingers\}
+W=\{wn_um\}
+nf=\{fingers\}
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2
 L=\{l_um\}
-W=\{wp_um/fingers\}
-nf=1
-mult=\{fingers\}
+W=\{wp_um\}
+nf=\{fingers\}
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }

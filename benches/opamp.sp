@@ -1,0 +1,204 @@
+opamp: gain, phase margin, tail margin, supply current and offset at vcm = 0.45 V; the loop
++ of each switch configuration of the accumulator's cycle; settling of a 0.23 V step at beta 0.29
+
+* SUPPLY AND BIAS
+* every op-amp has its own supply and 2 uA of bias, so each one's current is its own
+Vcm cm 0 0.45
+
+* OPEN LOOP
+* inverting amplifiers of gain -1 (100 Mohm each side) hold the output at 0.45, 0.15 and 0.75 V;
+* a series source at the inverting input gives the loop gain -v(f) / v(n), which is the
+* open-loop gain times 1/2; op-amp 1 is also a follower for the phase margin at beta = 1
+* output at 0.45 V, 10 pF
+Vr1 r1 0 0.45
+Ri1 r1 f1 100meg
+Rf1 o1 f1 100meg
+Vi1 n1 f1 dc 0 ac 1
+CL1 o1 0 10p
+Vdd1 vdd1 0 {vdd}
+Ib1 vdd1 ib1 2u
+X1 vdd1 0 ib1 cm n1 o1 opamp
+* output at 0.15 V, 10 pF
+Vr2 r2 0 0.75
+Ri2 r2 f2 100meg
+Rf2 o2 f2 100meg
+Vi2 n2 f2 dc 0 ac 1
+CL2 o2 0 10p
+Vdd2 vdd2 0 {vdd}
+Ib2 vdd2 ib2 2u
+X2 vdd2 0 ib2 cm n2 o2 opamp
+* output at 0.75 V, 10 pF
+Vr3 r3 0 0.15
+Ri3 r3 f3 100meg
+Rf3 o3 f3 100meg
+Vi3 n3 f3 dc 0 ac 1
+CL3 o3 0 10p
+Vdd3 vdd3 0 {vdd}
+Ib3 vdd3 ib3 2u
+X3 vdd3 0 ib3 cm n3 o3 opamp
+* follower, 10 pF
+Vi12 n12 o12 dc 0 ac 1
+CL12 o12 0 10p
+Vdd12 vdd12 0 {vdd}
+Ib12 vdd12 ib12 2u
+X12 vdd12 0 ib12 cm n12 o12 opamp
+* OFFSET
+* unity-gain follower
+Vdd4 vdd4 0 {vdd}
+Ib4 vdd4 ib4 2u
+X4 vdd4 0 ib4 cm o4 o4 opamp
+CL4 o4 0 10p
+* CYCLE
+* each configuration's loop, broken by a series source between the summing node s and the
+* inverting input n; the loop gain is -v(s) / v(n)
+* hold
+Vi5 n5 s5 dc 0 ac 1
+Cf5 o5 s5 2.760p
+Rf5 o5 s5 1e12
+Cs5 s5 0 0.300p
+CL5 o5 0 8.780p
+Vdd5 vdd5 0 {vdd}
+Ib5 vdd5 ib5 2u
+X5 vdd5 0 ib5 cm n5 o5 opamp
+* autozero
+Vi6 n6 s6 dc 0 ac 1
+Rf6 o6 s6 1m
+CL6 o6 0 0.200p
+Vdd6 vdd6 0 {vdd}
+Ib6 vdd6 ib6 2u
+X6 vdd6 0 ib6 cm n6 o6 opamp
+* integrate_inc
+Vi7 n7 s7 dc 0 ac 1
+Cf7 o7 s7 3.450p
+Rf7 o7 s7 1e12
+Cs7 s7 0 8.580p
+CL7 o7 0 0.500p
+Vdd7 vdd7 0 {vdd}
+Ib7 vdd7 ib7 2u
+X7 vdd7 0 ib7 cm n7 o7 opamp
+* integrate_g8
+Vi8 n8 s8 dc 0 ac 1
+Cf8 o8 s8 3.450p
+Rf8 o8 s8 1e12
+Cs8 s8 0 0.990p
+CL8 o8 0 0.500p
+Vdd8 vdd8 0 {vdd}
+Ib8 vdd8 ib8 2u
+X8 vdd8 0 ib8 cm n8 o8 opamp
+* gap
+Vi9 n9 s9 dc 0 ac 1
+Cf9 o9 s9 2.760p
+Rf9 o9 s9 1e12
+Cs9 s9 0 0.300p
+CL9 o9 0 0.200p
+Vdd9 vdd9 0 {vdd}
+Ib9 vdd9 ib9 2u
+X9 vdd9 0 ib9 cm n9 o9 opamp
+* SETTLING
+* beta = 2.9 / (2.9 + 7.1) = 0.29 with 10 pF at the output; the input steps at 1 us so that
+* the output steps by 0.23 V up (op-amp 10) and down (op-amp 11)
+* rising
+Vst10 st10 0 pwl(0 0.49697 1u 0.49697 1.001u 0.40303)
+Ci10 st10 s10 7.1p
+Cf10 s10 o10 2.9p
+Rf10 s10 o10 1e12
+CL10 o10 0 10p
+Vdd10 vdd10 0 {vdd}
+Ib10 vdd10 ib10 2u
+X10 vdd10 0 ib10 cm s10 o10 opamp
+* falling
+Vst11 st11 0 pwl(0 0.40303 1u 0.40303 1.001u 0.49697)
+Ci11 st11 s11 7.1p
+Cf11 s11 o11 2.9p
+Rf11 s11 o11 1e12
+CL11 o11 0 10p
+Vdd11 vdd11 0 {vdd}
+Ib11 vdd11 ib11 2u
+X11 vdd11 0 ib11 cm s11 o11 opamp
+
+.control
+set num_threads=1
+op
+let idd = -i(vdd1) * 1e6
+let margin = (v(vdd1) - v(x1.tail) - abs(@m.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let offset = (v(o4) - 0.45) * 1e3
+echo "idd_uA = $&idd"
+echo "tail_margin_mV = $&margin"
+echo "offset_mV = $&offset"
+ac dec 40 10 1g
+let a1 = db(-v(f1) / v(n1)) + db(2)
+let a2 = db(-v(f2) / v(n2)) + db(2)
+let a3 = db(-v(f3) / v(n3)) + db(2)
+meas ac g045 find a1 at=10
+meas ac g015 find a2 at=10
+meas ac g075 find a3 at=10
+let edge = min(g015, g075)
+echo "gain_dB = $&g045"
+echo "gain_edge_dB = $&edge"
+let t12 = -v(o12) / v(n12)
+let a12 = db(t12)
+let p12 = 180 / pi * cph(t12)
+meas ac fu_hz when a12=0
+meas ac ph12 find p12 when a12=0
+let pm = 180 + ph12
+echo "pm_deg = $&pm"
+let fu_MHz = fu_hz / 1e6
+echo "fu_MHz = $&fu_MHz"
+wrdata opamp_bode.txt a12 p12
+let t5 = -v(s5) / v(n5)
+let m5 = db(t5)
+let q5 = 180 / pi * cph(t5)
+meas ac c5 when m5=0
+meas ac r5 find q5 when m5=0
+let pm_hold = 180 + r5
+echo "pm_hold_deg = $&pm_hold"
+let t6 = -v(s6) / v(n6)
+let m6 = db(t6)
+let q6 = 180 / pi * cph(t6)
+meas ac c6 when m6=0
+meas ac r6 find q6 when m6=0
+let pm_autozero = 180 + r6
+echo "pm_autozero_deg = $&pm_autozero"
+let t7 = -v(s7) / v(n7)
+let m7 = db(t7)
+let q7 = 180 / pi * cph(t7)
+meas ac c7 when m7=0
+meas ac r7 find q7 when m7=0
+let pm_integrate_inc = 180 + r7
+echo "pm_integrate_inc_deg = $&pm_integrate_inc"
+let t8 = -v(s8) / v(n8)
+let m8 = db(t8)
+let q8 = 180 / pi * cph(t8)
+meas ac c8 when m8=0
+meas ac r8 find q8 when m8=0
+let pm_integrate_g8 = 180 + r8
+echo "pm_integrate_g8_deg = $&pm_integrate_g8"
+let t9 = -v(s9) / v(n9)
+let m9 = db(t9)
+let q9 = 180 / pi * cph(t9)
+meas ac c9 when m9=0
+meas ac r9 find q9 when m9=0
+let pm_gap = 180 + r9
+echo "pm_gap_deg = $&pm_gap"
+let cyc = min(min(min(min(pm_hold, pm_autozero), pm_integrate_inc), pm_integrate_g8), pm_gap)
+echo "pm_cycle_deg = $&cyc"
+tran 1n 4u 0 1n
+meas tran r0 find v(o10) at=0.99u
+meas tran r1 find v(o10) at=1.481u
+meas tran r2 find v(o10) at=3.9u
+meas tran f0 find v(o11) at=0.99u
+meas tran f1 find v(o11) at=1.481u
+meas tran f2 find v(o11) at=3.9u
+let rise = 100 * abs(r1 - r2) / abs(r2 - r0)
+let fall = 100 * abs(f1 - f2) / abs(f2 - f0)
+let settle = max(rise, fall)
+let band = abs(v(o10) - r2) / abs(r2 - r0)
+meas tran ts when band=0.001 fall=last
+let settle_time_ns = (ts - 1u) * 1e9
+echo "settle_time_ns = $&settle_time_ns"
+wrdata opamp_settle.txt v(o10) v(o11)
+echo "settle_rise_pct = $&rise"
+echo "settle_fall_pct = $&fall"
+echo "settle_err_pct = $&settle"
+.endc
+.end

@@ -16,7 +16,8 @@ signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet
 (`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror; datasheet in `doc/mirror.md`) its
 ratio, output-resistance and mismatch rows. The binary unit-capacitor array (`caparray`, the
 block's 4-bit array of 18 um MIM units and a 6-bit one; datasheet in `doc/caparray.md`) meets
-its ratio rows. Everything not yet built or not yet met is listed,
+its ratio rows. The accumulator's two-stage op-amp (`xschem/opamp.sch`, datasheet in
+`doc/opamp.md`) meets its rows on the schematic at every corner; its layout is still to come. Everything not yet built or not yet met is listed,
 with its reason, in `signoff/pending`.
 
 ## The commands
