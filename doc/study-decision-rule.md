@@ -5,9 +5,9 @@ phase of its own (input offset storage), the look-ahead decision rule with V_hi 
 V_lo = 0.06 V, tau = 5 (B = 4 units, F = 1, Bd = 4, A and C arrays of 1, 1, 2 and 4 units)
 and the 18 um MIM unit. With the offset, injection and gain that we take as plausible, the
 model's largest error is 0.38 to 0.45 % of FS at every corner, and 0.57 % of FS in the 99th
-percentile of 400 mismatch samples, against the 1 % of the tracking rows. The plan's lower
-threshold of 0.11 V lets the state pass V_max on the overload input, and the plan's MIM
-mismatch coefficient is six times the kit's.
+percentile of 400 mismatch samples, against the 1 % of the tracking rows. The lower threshold
+of 0.11 V assumed so far lets the state pass V_max on the overload input, and the MIM mismatch
+coefficient assumed so far is six times the kit's.
 
 Every figure below comes from `python3 doc/study_decision_rule.py SECTION` on commit
 a61b559 (2026-12-20), which runs the reference model `nicecap/model.py`; the section is named
@@ -56,13 +56,13 @@ Ideal circuit, tau = 5, V_hi = 0.28 V, V_lo = 0.06 V (section `rules`).
 The expanded output is exact under both rules, since (3)-(4) hold whatever g does. What
 separates them is the state: the plain rule takes w to 0.48 V, 1.6 V_max, on the bang-bang
 input, so it is out. The look-ahead rule holds w at 0.2931 V. A long hold at g = 1/8 drives
-w to exactly V_max, as the plan says.
+w to exactly V_max.
 
 One cycle of 8 U_lim at g = 1 moves w by b 8 U_lim = 8 V_max / tau = 0.48 V, and one Dec can
 only halve the predicted state. The look-ahead rule therefore keeps w inside V_max only while
 |a w + 0.48 V| stays below 2 V_max when such an input arrives at g = 1. After an Inc into g = 1
 the state is at most 2 V_lo, which gives V_lo <= (2 V_max - 0.48 V) / (2 a) = 0.075 V before
-comparator offsets. With the plan's V_lo of 0.11 V the bang-bang input drives w to 0.3254 V
+comparator offsets. With V_lo at the earlier 0.11 V the bang-bang input drives w to 0.3254 V
 (section `overshoot`, 20 seeds):
 
 | tau | V_lo (V) | largest \|w\| over 20 seeds (V) | mean g changes |
@@ -134,20 +134,20 @@ have not modelled.
 The kit's cap_mim_m3_1 draws its mismatch as sw_mm_cmim / sqrt(wc lc) with sw_mm_cmim =
 4.7e-3 and wc = W + 0.15 um: 0.113 % for a 4 um unit and 0.026 % for 18 um. A probe outside
 the project (two 4 um units, tt_mm, 40 seeds, plain ngspice deck) gave 0.151 % on their
-ratio, which is sqrt(2) times 0.107 %. The plan took 2.8 % / sqrt(W L), six times more. The
+ratio, which is sqrt(2) times 0.107 %. The figure assumed so far, 2.8 % / sqrt(W L), is six times more. The
 signoff runs of samples set the same switches as tt_mm, so the kit's figure is what the
 rows will see. 400 samples of each, the tt ios budget with the offset and the charge in all
 four sign pairs, the charge on a unit of each size (section `mc`):
 
 | coefficient | unit (um) | unit (fF) | sigma_u (%) | median error (% FS) | 99th percentile | samples over 1 % |
 |---|---|---|---|---|---|---|
-| kit | 4 | 34 | 0.113 | 2.250 | 2.757 | 400 |
-| kit | 8 | 133 | 0.058 | 0.648 | 1.063 | 18 |
-| kit | 12 | 295 | 0.039 | 0.504 | 0.728 | 0 |
-| kit | 18 | 659 | 0.026 | 0.464 | 0.565 | 0 |
-| plan | 12 | 295 | 0.233 | 0.723 | 1.453 | 64 |
-| plan | 18 | 659 | 0.156 | 0.574 | 1.087 | 10 |
-| plan | 20 | 812 | 0.140 | 0.566 | 0.988 | 3 |
+| kit, 0.47 % | 4 | 34 | 0.113 | 2.250 | 2.757 | 400 |
+| kit, 0.47 % | 8 | 133 | 0.058 | 0.648 | 1.063 | 18 |
+| kit, 0.47 % | 12 | 295 | 0.039 | 0.504 | 0.728 | 0 |
+| kit, 0.47 % | 18 | 659 | 0.026 | 0.464 | 0.565 | 0 |
+| assumed, 2.8 % | 12 | 295 | 0.233 | 0.723 | 1.453 | 64 |
+| assumed, 2.8 % | 18 | 659 | 0.156 | 0.574 | 1.087 | 10 |
+| assumed, 2.8 % | 20 | 812 | 0.140 | 0.566 | 0.988 | 3 |
 
 With the kit's coefficient mismatch does not set the unit; the charge left on the summing
 node does, through 8 q / F, and a unit of 12 um or more meets the budget. We keep 18 um: it
