@@ -10,7 +10,7 @@ from nicecap.model import Design, run  # noqa: E402
 
 SEED = 20261220
 KIT_MM = 0.0047          # cap_mim_m3_1: sw_mm_cmim / sqrt(wc lc), wc = W + 0.15 um
-PLAN_MM = 0.028          # the figure the plan took: 2.8 % / sqrt(W L)
+ASSUMED_MM = 0.028       # the figure assumed before: 2.8 % / sqrt(W L)
 MIM_FF_UM2 = 2.0         # sw_cap_mim_ca
 
 
@@ -204,7 +204,7 @@ def monte_carlo(samples=400):
     print("coefficient, unit um, unit fF, sigma_u %, median largest error % FS, "
           "99th percentile, samples of 400 over 1 %")
     for name, coefficient, units in (("kit", KIT_MM, (4, 8, 12, 18)),
-                                     ("plan", PLAN_MM, (12, 18, 20))):
+                                     ("assumed", ASSUMED_MM, (12, 18, 20))):
         for unit in units:
             rng = np.random.default_rng(SEED + unit)
             sigma_u = unit_sigma(unit, coefficient)
