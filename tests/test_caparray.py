@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,9 +7,9 @@ import pytest
 
 from nicecap.primitives import caparray
 from nicecap.primitives.params import ParamError
+from kit import COMBINED, cap_parameter, mim_fF
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous"
 
 
 @pytest.mark.parametrize("bits", [2, 3, 4, 5, 6])
@@ -47,15 +46,8 @@ def test_smallest_unit_is_drawn():
     assert sum(1 for layer, _ in cell.shapes if layer == "mimcap") == 2 + 10
 
 
-def kit_parameter(name):
-    text = (KIT / "parameters_cap_nom.spice").read_text()
-    m = re.search(rf"\.param {name} = \{{(\d[0-9.]*(?:e[-+]?\d+)?)\+", text)
-    assert m, f"no {name} in the kit"
-    return float(m.group(1))
-
-
 def mismatch_coefficient():
-    text = (KIT / "models_global.spice").read_text()
+    text = (COMBINED / "continuous/models_global.spice").read_text()
     m = re.search(r"sw_mm_cmim\s*=\s*([0-9.eE+-]+)", text)
     assert m, "no sw_mm_cmim in the kit"
     return float(m.group(1))
@@ -83,17 +75,14 @@ def tt():
 
 def test_unit_against_the_kit_area(tt):
     # the model's own area figure with its width bias, 18 um units
-    area = kit_parameter("sw_cap_mim_ca") * (18 + kit_parameter("sw_cap_mim_dw") * 1e6) ** 2
-    assert 0.95 < figure(tt, "tt", "unit_ff") / (area * 1e15) < 1.05
+    assert 0.95 < figure(tt, "tt", "unit_ff") / mim_fF(18) < 1.05
 
 
 def test_msb_sigma_against_the_kit_coefficient(tt):
     # sigma of C(bit 3) / (4 C(bit 0)): four units against one, sqrt(1/4 + 1) sigma_u; the
     # extracted wiring, which does not vary, dilutes it by C(mim) / C(unit)
-    grown = 18 + kit_parameter("sw_cap_mim_dw") * 1e6
-    sigma_u = mismatch_coefficient() / grown * 100
-    mim_fF = kit_parameter("sw_cap_mim_ca") * grown ** 2 * 1e15
-    hand = math.sqrt(1 / 4 + 1) * sigma_u * mim_fF / figure(tt, "tt", "unit_ff")
+    sigma_u = mismatch_coefficient() / (18 + cap_parameter("sw_cap_mim_dw") * 1e6) * 100
+    hand = math.sqrt(1 / 4 + 1) * sigma_u * mim_fF(18) / figure(tt, "tt", "unit_ff")
     line = next(ln for ln in tt.splitlines() if ln.startswith("caparray tt mismatch:"))
     sigma = float(re.search(r"msb_ratio_err_pct=[^(]*\(sigma ([0-9.eE+-]+)\)", line).group(1))
     assert 0.7 < sigma / hand < 1.3, (sigma, hand)

@@ -168,15 +168,20 @@ def test_guard_ring(built, name, rc, words):
         assert f"intent {name}: guard ring: " in out and f"intent {name}: FAIL (2)" in out
 
 
-def test_isolated_pwell_counts_as_outside_nwell(built, tmp_path):
-    # deep n-well under the ringed nfet, n-well ring at its edge
+def isolated(built, name):
+    """The ringed nfet over deep n-well with an n-well ring at its edge: (layout, top, box)."""
     layout = db.Layout()
     layout.read(str(built / "nfet_ptap.gds"))
     top = layout.top_cell()
-    top.name = "nfet_isolated"
+    top.name = name
     box = top.bbox().enlarged(2000, 2000)
     top.shapes(layout.layer(64, 18)).insert(box)
     top.shapes(layout.layer(64, 20)).insert(db.Region(box) - db.Region(box.enlarged(-1000, -1000)))
+    return layout, top, box
+
+
+def test_isolated_pwell_counts_as_outside_nwell(built, tmp_path):
+    layout, _, _ = isolated(built, "nfet_isolated")
     layout.write(str(tmp_path / "nfet_isolated.gds"))
     code, out = intent(tmp_path / "nfet_isolated.gds")
     assert code == 0 and "intent nfet_isolated: pass" in out, out
@@ -184,13 +189,7 @@ def test_isolated_pwell_counts_as_outside_nwell(built, tmp_path):
 
 def test_substrate_ring_does_not_tap_an_isolated_pwell(built, tmp_path):
     # the ring moved out of the deep n-well into the substrate
-    layout = db.Layout()
-    layout.read(str(built / "nfet_ptap.gds"))
-    top = layout.top_cell()
-    top.name = "nfet_outer_ring"
-    box = top.bbox().enlarged(2000, 2000)
-    top.shapes(layout.layer(64, 18)).insert(box)
-    top.shapes(layout.layer(64, 20)).insert(db.Region(box) - db.Region(box.enlarged(-1000, -1000)))
+    layout, top, box = isolated(built, "nfet_outer_ring")
     top.shapes(layout.layer(*LAYERS["tap"])).clear()
     ring = db.Region(box.enlarged(1000, 1000)) - db.Region(box.enlarged(500, 500))
     top.shapes(layout.layer(*LAYERS["tap"])).insert(ring)

@@ -1,13 +1,13 @@
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from kit import COMBINED, mim_fF
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined"
 CC_UM = 25.5                       # the Miller capacitor's side in xschem/opamp.sch
 BETA = 2.9 / (2.9 + 7.1)           # the settling bench's feedback factor
 
@@ -34,7 +34,7 @@ DEVICES = ("pair", "cascode", "mirror", "second", "load")
 
 def operating_point(tmp_path):
     deck = tmp_path / "op.sp"
-    deck.write_text(OP_DECK.format(lib=KIT / "sky130.lib.spice",
+    deck.write_text(OP_DECK.format(lib=COMBINED / "sky130.lib.spice",
                                    netlist=ROOT / "build/spice/opamp.spice"))
     p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                        timeout=300, cwd=tmp_path)
@@ -63,13 +63,6 @@ def bench_tt():
     return found
 
 
-def miller_fF():
-    text = (KIT / "continuous/parameters_cap_nom.spice").read_text()
-    area = float(re.search(r"\.param sw_cap_mim_ca = \{(\d[0-9.]*(?:e[-+]?\d+)?)\+", text).group(1))
-    bias = float(re.search(r"\.param sw_cap_mim_dw = \{(\d[0-9.]*(?:e[-+]?\d+)?)\+", text).group(1))
-    return area * (CC_UM + bias * 1e6) ** 2 * 1e15
-
-
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     """Needs `make build` for build/spice/opamp.spice."""
@@ -77,7 +70,7 @@ def figures(tmp_path_factory):
 
 
 def unity_gain_MHz(op):
-    return op["pair"]["gm"] / (2 * math.pi * miller_fF() * 1e-15) / 1e6
+    return op["pair"]["gm"] / (2 * math.pi * mim_fF(CC_UM) * 1e-15) / 1e6
 
 
 def test_unity_gain_frequency(figures):
