@@ -19,7 +19,7 @@ X1 top out b1 b2 b3 vss caparray_ref
 * that does not take its feedback unit from the layout would
 Eop2 out2 0 cm top2 1e6
 Rbias2 out2 top2 1e12
-XCF top2 out2 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+XCF top2 out2 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 Vall all 0 pwl(0 0.45 1u 0.45 1.001u 0.55)
 X2 top2 vss all all all vss caparray_ref
 

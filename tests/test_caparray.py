@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from nicecap.__main__ import instance_from_sch
 from nicecap.primitives import caparray
 from nicecap.primitives.params import ParamError
 from kit import COMBINED, cap_parameter, mim_fF
 
 ROOT = Path(__file__).resolve().parents[1]
+UNIT_UM = float(instance_from_sch(ROOT / "xschem/caparray_ref.sch")[1]["unit_um"])
 
 
 @pytest.mark.parametrize("bits", [2, 3, 4, 5, 6])
@@ -74,15 +76,15 @@ def tt():
 
 
 def test_unit_against_the_kit_area(tt):
-    # the model's own area figure with its width bias, 18 um units
-    assert 0.95 < figure(tt, "tt", "unit_ff") / mim_fF(18) < 1.05
+    # the model's own area figure with its width bias
+    assert 0.95 < figure(tt, "tt", "unit_ff") / mim_fF(UNIT_UM) < 1.05
 
 
 def test_msb_sigma_against_the_kit_coefficient(tt):
     # sigma of C(bit 3) / (4 C(bit 0)): four units against one, sqrt(1/4 + 1) sigma_u; the
     # extracted wiring, which does not vary, dilutes it by C(mim) / C(unit)
-    sigma_u = mismatch_coefficient() / (18 + cap_parameter("sw_cap_mim_dw") * 1e6) * 100
-    hand = math.sqrt(1 / 4 + 1) * sigma_u * mim_fF(18) / figure(tt, "tt", "unit_ff")
+    sigma_u = mismatch_coefficient() / (UNIT_UM + cap_parameter("sw_cap_mim_dw") * 1e6) * 100
+    hand = math.sqrt(1 / 4 + 1) * sigma_u * mim_fF(UNIT_UM) / figure(tt, "tt", "unit_ff")
     line = next(ln for ln in tt.splitlines() if ln.startswith("caparray tt mismatch:"))
     sigma = float(re.search(r"msb_ratio_err_pct=[^(]*\(sigma ([0-9.eE+-]+)\)", line).group(1))
     assert 0.7 < sigma / hand < 1.3, (sigma, hand)

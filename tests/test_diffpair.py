@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from nicecap.__main__ import instance_from_sch
 from nicecap.primitives import diffpair
 from nicecap.primitives.params import ParamError
 
@@ -85,10 +86,13 @@ def test_offset_sigma_against_the_kit_coefficient():
     its own Vth, so a side of total area W L has sigma(Vth) = A / sqrt(W L), and the
     offset sqrt(2) times that."""
     pfet_mV, nfet_mV = sigma_from_samples()
-    # diffpair_p: 80 um / 0.35 um a side; the pfet's mismatch term is not scaled
-    hand_p = math.sqrt(2) * kit_coefficient("pfet_01v8") / math.sqrt(80 * 0.35) * 1e3
-    # diffpair_n: 40 um / 0.5 um a side, fingers of 10 um
-    hand_n = (math.sqrt(2) * kit_coefficient("nfet_01v8") / math.sqrt(40 * 0.5) * 1e3
-              * nfet_scale(10, 0.5))
+    p = {k: float(v) for k, v in instance_from_sch(ROOT / "xschem/diffpair_p.sch")[1].items()
+         if k != "kind"}
+    n = {k: float(v) for k, v in instance_from_sch(ROOT / "xschem/diffpair_n.sch")[1].items()
+         if k != "kind"}
+    # the pfet's mismatch term is not scaled
+    hand_p = math.sqrt(2) * kit_coefficient("pfet_01v8") / math.sqrt(p["w_um"] * p["l_um"]) * 1e3
+    hand_n = (math.sqrt(2) * kit_coefficient("nfet_01v8") / math.sqrt(n["w_um"] * n["l_um"]) * 1e3
+              * nfet_scale(n["w_um"] / n["fingers"], n["l_um"]))
     assert 0.7 < pfet_mV / hand_p < 1.3, (pfet_mV, hand_p)
     assert 0.7 < nfet_mV / hand_n < 1.3, (nfet_mV, hand_n)

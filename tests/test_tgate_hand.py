@@ -5,19 +5,23 @@ from pathlib import Path
 
 import pytest
 
+from nicecap.__main__ import instance_from_sch
+
 ROOT = Path(__file__).resolve().parents[1]
 EPS_OX = 3.9 * 8.854e-12         # F/m
 VDD = 1.62
+SWITCH = {k: float(v) for k, v in instance_from_sch(ROOT / "xschem/tgate_io.sch")[1].items()}
+FINGERS = int(SWITCH["fingers"])
 
-# the devices of tgate_io (2 fingers each) at the bench's bias points
+# the devices of tgate_io, finger by finger, at the bench's bias points
 OP_DECK = """* tgate_io devices at the bench's bias points
 .lib {lib} tt
 Von on 0 {vdd}
 Vmid mid 0 {mid}
 Vlow low 0 0.3
-XMN mid on mid mid sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 m=2
-XMP mid 0 mid mid sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 m=2
-XML low on low low sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 m=2
+XMN mid on mid mid sky130_fd_pr__nfet_01v8 L={l} W={wn} nf=1 m={fingers}
+XMP mid 0 mid mid sky130_fd_pr__pfet_01v8 L={l} W={wp} nf=1 m={fingers}
+XML low on low low sky130_fd_pr__nfet_01v8 L={l} W={wn} nf=1 m={fingers}
 .control
 op
 show m.xmn.msky130_fd_pr__nfet_01v8 : vth weff leff
@@ -52,7 +56,9 @@ def blocks(text):
 def operating_point(tmp_path):
     lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     deck = tmp_path / "op.sp"
-    deck.write_text(OP_DECK.format(lib=lib, vdd=VDD, mid=VDD / 2))
+    deck.write_text(OP_DECK.format(lib=lib, vdd=VDD, mid=VDD / 2, l=SWITCH["l_um"],
+                                   wn=SWITCH["wn_um"] / FINGERS,
+                                   wp=SWITCH["wp_um"] / FINGERS, fingers=FINGERS))
     p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                        timeout=300, cwd=tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
@@ -103,7 +109,7 @@ def test_injected_charge_of_the_nfet(figures):
     (_, _, low, _, _, lowmod), bench = figures
     cox = EPS_OX / lowmod["toxe"]
     overdrive = VDD - 0.3 - low["vth"]
-    channel = 2 * low["weff"] * low["leff"] * cox * overdrive     # 2 fingers
+    channel = FINGERS * low["weff"] * low["leff"] * cox * overdrive
     # half the channel charge, and the overlap charge of the gate's swing after turn-off
     q_hand_fC = -(channel / 2 + low["cgdo"] * (0.3 + low["vth"])) * 1e15
     ratio = q_hand_fC / bench["qinj_nfet_fast_fc"]

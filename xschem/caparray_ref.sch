@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {caparray_ref: the block's 4-bit array of 18 um cap_mim_m3_1 units with its ring of dummies} -120 -200 0 0 0.3 0.3 {}
-C {caparray4.sym} 0 0 0 0 {name=x1 unit_um=18}
+T {caparray_ref: the block's 4-bit array of 22 um cap_mim_m3_1 units with its ring of dummies} -120 -200 0 0 0.3 0.3 {}
+C {caparray4.sym} 0 0 0 0 {name=x1 unit_um=22}
 C {devices/iopin.sym} -150 0 0 1 {name=p0 lab=top}
 N -150 0 -50 0 {lab=top}
 C {devices/iopin.sym} -150 20 0 1 {name=p1 lab=b0}

@@ -1,0 +1,1 @@
+.param process=2

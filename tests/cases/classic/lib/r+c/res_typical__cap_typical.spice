@@ -1,0 +1,1 @@
+.param rc=10

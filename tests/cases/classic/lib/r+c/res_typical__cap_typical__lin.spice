@@ -1,0 +1,1 @@
+.param rc_lin=1
