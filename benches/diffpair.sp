@@ -1,5 +1,5 @@
-diffpair: input offset of the pfet and nfet pairs at 10 uA tail, drains held equal; the
-+ signed offset per sample is the pfet pair's (the op-amp's), the nfet pair's is information
+diffpair: input offset of the pfet and nfet pairs at 10 uA tail, drains held equal
+* the signed offset per sample is the pfet pair's; the nfet pair's has a row of its own
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row per finding of "Design review of the plan" (R1 to R18) and per case of
+One row per finding of "Design review of the plan" (R1 to R30) and per case of
 "Cases from a second review of the plan" (C1 to C3). Each row gives the failing
 case, its severity with the reason for it, the fix in the design or the reason
 for none, the test or run that covers it, and its state. A state names the run
@@ -150,10 +150,11 @@ narrow case, and low where nothing in the design changes.
        budget; the op-amp's load grows to 8 to 11 pF.
      - Row caparray_ratio_mc over 40 samples; the model's Monte Carlo in the
        decision-rule study; rows track_g1, track_steps and mc_yield.
-     - caparray_ratio_mc met: 0.0297 % over 40 samples for 18 um units (commit 55e13a5);
-       the kit's cap_mim_m3_1 draws 0.47 % / sqrt(W L) (sw_mm_cmim), not 2.8 %, so
-       mismatch no longer sets the unit; the charge on the summing node does, and 18 um
-       is kept (decision-rule study); the block's rows not built yet
+     - the combined models that signoff runs draw 0.47 % / sqrt(W L) (sw_mm_cmim), the
+       classic library 2.8 % (R20, R30), so the unit is set for the classic figure:
+       caparray_ref now has 22 um units, caparray_ratio_mc 0.0185 % under the combined
+       models and 0.128 % under the classic library over 40 samples (commit 1cae928);
+       the block's rows not built yet
    * - R14
      - The locked overload bar (0.4 V) is the first plan's V_max, so a V_max of
        0.3 V reads like easing it.
@@ -203,6 +204,125 @@ narrow case, and low where nothing in the design changes.
      - Rows comp_trip_hi and comp_trip_lo through the network at every corner;
        the transfer bench's decision check.
      - not built yet
+   * - R19
+     - At tau = 5 an input inside 8 U_lim that holds w near +0.25 V at g = 1 and
+       then steps by 8 U_lim drives \|w\| to 0.352 V, past V_max; the overload input
+       from rest never meets it.
+     - high: the mission (w inside V_max for every input up to 8 U_lim) fails with a
+       correct circuit.
+     - tau = 7 (B1 = B2 = B3 = 3 units, Bd = 6), V_lo about 0.11 V, a transfer input
+       of about 140 cycles and a block of about 300 transistors.
+     - An own row overload_step on the step segment of the transfer input; the
+       study's search rerun at tau = 7 with the measured comparator sigma.
+     - not built yet: the study at tau = 7 comes with the block's schematic step
+   * - R20
+     - signoff simulates with the kit's combined models, the users named the classic
+       library sky130.lib.spice, whose MIM mismatch is six times larger.
+     - high: a row met in CI can fail under the users' library.
+     - Every datasheet gives its rows under both; the block's tracking rows are run
+       over 40 samples with the classic library outside CI.
+     - The classic-library runner (``nicecap/classic.py``, ``tests/test_classic.py``)
+       and the two-library tables of the datasheets.
+     - runner in place; the primitive datasheets carry both tables (runs on commit
+       1cae928); the op-amp's and the block's not built yet
+   * - R21
+     - The pending row asked the g = 1 sine to take \|w\| past 0.25 V, which a 0.9 U_lim
+       sine reaches only with a period of about 100 cycles at tau = 7.
+     - low: a wording of the stimulus, no circuit change.
+     - The sine takes \|w\| past 0.2 V, two thirds of V_max (a period of about 45
+       cycles at tau = 7).
+     - The transfer bench prints the sine's largest \|w\| and its post script fails
+       below 0.2 V.
+     - pending row reworded (track_g1); the bench not built yet
+   * - R22
+     - tgate_io ties both bodies to a; with the switch open and b more than about
+       0.4 V from a, b's diffusions conduct into the wells.
+     - high: the capacitor on b loses charge while it should hold.
+     - The block uses nfet switches; a tied-body gate only where both sides stay
+       within 0.3 V while it is open.
+     - The transfer bench prints the largest open-state \|a - b\| over every
+       tied-body switch, or the block has none.
+     - the limit stands in the switch's datasheet and schematic; the block not built
+       yet
+   * - R23
+     - Capacitor arrays of 4.275, 2.375 and 2.305 um units were refused as off the
+       5 nm grid, and the message named no parameter.
+     - medium: legal designs refused, with an unhelpful message.
+     - Positions derived from halves are snapped to the grid; every refusal names
+       its parameter.
+     - The three sizes as cases in the array's tests.
+     - open: repair comes with the op-amp's layout step
+   * - R24
+     - The intent rules see connectivity up to metal3 only and pass a floating
+       dummy gate; an n-tap ring around an nfet row silently makes it a pfet;
+       magic.py takes any line with "invalid" or "not found" as an error and writes
+       labels unquoted.
+     - medium: faults passed silently, or good cells refused.
+     - A ring of the wrong kind is refused; labels are quoted; Magic's errors are
+       matched by their own form; the rule script's limits are listed.
+     - One case each.
+     - open: repair comes with the op-amp's layout step
+   * - R25
+     - At the start of phi2 the charge that A's bottom plates and the discharged F
+       dump kicks the output before the loop acts: -0.362 V on the overload row's
+       reversal at g = 1/8.
+     - high: w leaves V_max for a few ns in every such cycle.
+     - B, F, B3 and the top-plate switches close first; the A and Bd bottom plates
+       then move with current-limited edges of about 50 to 100 ns.
+     - The op-amp's g = 1/8 integrate probe before drawing; the transfer bench's
+       peak \|w\| over every instant.
+     - not built yet
+   * - R26
+     - At g = 1/8 with w = 0.29 V, phi1b of 200 to 250 ns leaves about 2.1 mV of w
+       unsettled after offset storage, 0.7 % of FS in x^.
+     - high: a tracking error at the corners that the phi2 settling row does not see.
+     - phi1 split unevenly: phi1a about 150 ns, phi1b 300 ns or more; an own row
+       settling_phi1b.
+     - The settling bench's phi1b case, rising to +0.29 V at ss_hot.
+     - not built yet
+   * - R27
+     - A parallel network at tau = 7 hands the comparator k = 1/(a + b) = 1/2, so 5 mV
+       referred to w^ is 2.5 mV at the comparator, about 2.1 mV to pass 40 samples.
+     - high: the comparator rows fail with the probe's pair.
+     - A pair of about 1.7 times the probe's area, or a network with k nearer 1.
+     - The comparator bench through the network over 40 samples.
+     - the pfet pair is sized for it (``diffpair_p``, 120 / 0.5 um a side: 1.28 mV
+       under the combined models and 1.26 mV under the classic library over 40
+       samples, the pair alone, commit 1cae928); the comparator not built yet
+   * - R28
+     - 140 cycles x 45 runs at 350 transistors, with the op-amp's sign-off, is about
+       366 CPU-min, 66 minutes on 8 cores.
+     - medium: CI time.
+     - A ceiling of about 300 transistors, shorted dummies included; KLU and saved
+       vectors; the cost per cycle measured on the extracted netlist.
+     - The block's transfer bench for 10 cycles at tt, projected; CI prints each
+       run's time.
+     - not built yet
+   * - R29
+     - A unit as laid out carries 28.6 fF (4.3 %) of wiring; a bare F would put A/F
+       4.2 % high and 4 % of FS on the g steps.
+     - high: a systematic tracking error at every corner.
+     - A, B1, B2, B3, F and Bd come from one unit cell with the same wiring and
+       neighbours, in common-centroid arrays with dummy rings.
+     - A ratio bench on the extracted block (A/F, B/F, Bd/B, C against the feedback
+       unit).
+     - not built yet; the array's bench shows the 3.9 to 4.9 % of a bare unit
+   * - R30
+     - Under the classic library three signed-off rows failed: tgate_ron 5108 ohm at
+       ss_cold, diffpair_offset_mc 2.46 mV and diffpair_n_offset_mc 2.52 mV; three held
+       only just (caparray_ratio_mc 0.191 %, opamp_offset_mc 4.25 mV, opamp_tail
+       51.4 mV).
+     - high: the users' own runs fail signed-off cells.
+     - Every row must hold under both model sets; a miss under the classic library
+       stands in ``signoff/pending`` as classic:CONFIG:ROW. The primitives are resized
+       for the worse: tgate_io 14 / 35 um, diffpair_p 120 / 0.5 um, diffpair_n
+       40 / 1 um, caparray_ref of 22 um units.
+     - The classic-library runner at the five corners and over 40 tt_mm samples
+       (``python -m nicecap.classic``); the two-library tables of the datasheets.
+     - primitives met under both (commit 1cae928): tgate_ron 4586 ohm classic
+       (2839 signoff), diffpair_offset_mc 1.261 mV (1.278), diffpair_n_offset_mc
+       1.569 mV (0.732), caparray_ratio_mc 0.128 % (0.0185 %), mirror rows 0.69 and
+       0.62 % (0.62 and 0.66 %); the op-amp's rows come with its layout step
    * - C1
      - A transfer input cut to fit CI holds overload too briefly to reach the
        margin, and a fast g = 1 sine moves w too little for track_g1 to see a

@@ -7,18 +7,24 @@ is locked in `signoff/*.limits.toml`.
 Built so far: the guard ring and the transmission-gate switch, laid out by the library's own
 Python (no kit cell is instanced or copied) and drawn in xschem. The switch comes with its
 bodies on the rails (`tgate`) or tied to its driven side (`tgate_tied`, the signed-off
-`tgate_io`, which meets its rows at every corner; datasheet in `doc/tgate.md`). In sign-off
-both switches pass DRC, LVS and extraction; the guard rings pass DRC and extraction, and
-their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
+`tgate_io`, 14/35 um, which meets its rows at every corner; datasheet in `doc/tgate.md`). In
+sign-off both switches pass DRC, LVS and extraction; the guard rings pass DRC and extraction,
+and their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
 stand-in check, `nicecap/wirecheck.py`). The common-centroid differential pair (`diffpair`,
-signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet in
-`doc/diffpair.md`) meets its offset rows, and the wide-swing cascode current mirror
-(`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror; datasheet in `doc/mirror.md`) its
-ratio, output-resistance and mismatch rows. The binary unit-capacitor array (`caparray`, the
-block's 4-bit array of 18 um MIM units and a 6-bit one; datasheet in `doc/caparray.md`) meets
-its ratio rows. The accumulator's two-stage op-amp (`xschem/opamp.sch`, datasheet in
-`doc/opamp.md`) meets its rows on the schematic at every corner; its layout is still to come. Everything not yet built or not yet met is listed,
+signed off as a pfet pair of 120/0.5 um a side, the comparators' planned input pair, and an
+nfet pair of 40/1 um; datasheet in `doc/diffpair.md`) meets its offset rows, and the
+wide-swing cascode current mirror (`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror;
+datasheet in `doc/mirror.md`) its ratio, output-resistance and mismatch rows. The binary
+unit-capacitor array (`caparray`, the block's 4-bit array of 22 um MIM units and a 6-bit one
+of 18 um; datasheet in `doc/caparray.md`) meets its ratio rows. The accumulator's two-stage
+op-amp (`xschem/opamp.sch`, datasheet in `doc/opamp.md`) meets its rows on the schematic at
+every corner; its layout is still to come. Everything not yet built or not yet met is listed,
 with its reason, in `signoff/pending`.
+
+Two model sets: signoff simulates with the kit's combined models, and the users named the
+kit's classic ngspice library, `sky130.lib.spice`, for their rows. Every row must hold under
+both. The primitives are sized for the worse of the two, and each datasheet gives both. A
+row missed under the classic library stands in `signoff/pending` as `classic:CONFIG:ROW`.
 
 ## The commands
 
@@ -30,6 +36,17 @@ with its reason, in `signoff/pending`.
                         # matched devices ends in a dummy gate at both ends, and that
                         # every MIM array has a full ring of equal dummy units
                         # (nicecap/intent.py)
+
+Outside CI, after `signoff run` (or `signoff sim`) has assembled a bench's decks:
+
+    python -m nicecap.classic signoff/primitives.toml tgate --samples 40
+
+runs that bench under the classic library at every corner of the configuration (each with
+the R and C corner it names) and over 40 tt_mm samples (seeds 1 to 40), one ngspice thread
+a run, spread over the cores (`--jobs`). It prints each run's figures and CPU time and each
+sample row's statistic, and writes `build/classic/NAME/BENCH/table.md` and `values.csv`
+for the datasheets. It judges nothing; a missing deck or cell netlist, a missing library
+section, an ngspice error or a figure that a row reads and the bench did not print fails it.
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
 `build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. When xschem fails, make

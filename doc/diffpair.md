@@ -16,12 +16,14 @@ two sides see the same wiring. Two rows are joined by metal2 (drains, source) an
 
 | instance | kind | a side | fingers a side | rows | transistors | area |
 |---|---|---|---|---|---|---|
-| `diffpair_p` | pfet | 80 um / 0.35 um | 8 of 10 um | 2 | 16 and 4 dummies | 419.9 um2 |
-| `diffpair_n` | nfet | 40 um / 0.5 um | 4 of 10 um | 1 | 8 and 2 dummies | 157.2 um2 |
+| `diffpair_p` | pfet | 120 um / 0.5 um | 12 of 10 um | 2 | 24 and 4 dummies | 559.4 um2 |
+| `diffpair_n` | nfet | 40 um / 1 um | 4 of 10 um | 1 | 8 and 2 dummies | 236.3 um2 |
 
-`diffpair_p` is the op-amp's input pair at its planned size. `diffpair_n` is at the
-comparator's planned pair size and shows the nfet form of the generator; the planned
-comparator itself has a pfet pair.
+The areas are signoff's figures on the GDS in the run below. `diffpair_p` is sized as the
+planned comparators' pfet input pair under the classic library (the comparator step will
+confirm its size). `diffpair_n` is the nfet pair held to the same bar, although the block
+plans no nfet input pair. The op-amp keeps its own input pair of 80 um / 0.35 um a side
+(`xschem/opamp.sch`), which the op-amp's own offset row holds.
 
 ## Ports
 
@@ -48,7 +50,7 @@ build needs for parallel runs.
 
 ## Figures
 
-From `signoff run signoff/primitives.toml` on commit 5a935d8, 2026-12-20, extracted netlists,
+From `signoff run signoff/primitives.toml` on commit 1cae928, 2026-12-21, extracted netlists,
 10 uA tail from an ideal source, drains held equal (pfet pair at 0.2 V with inputs at 0.45 V
 and body on vdd, nfet pair at 1.2 V with inputs at 0.9 V and body on vss).
 
@@ -57,30 +59,84 @@ and body on vdd, nfet pair at 1.2 V with inputs at 0.9 V and body on vss).
 | diffpair_offset, \|offset\| of `diffpair_p` (uV) | at most 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | diffpair_offset, \|offset\| of `diffpair_n` (uV) | at most 100 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
-Both extracted pairs balance to within 1 nV: the drawn wiring of the two sides is alike and
-the extraction holds no wire resistance.
+Both extracted pairs balance to within 1 nV (the largest is 0.6 pV, `diffpair_n` at
+ss_cold): the drawn wiring of the two sides is alike and the extraction holds no wire
+resistance.
 
 | row, tt, 40 samples | limit | sigma | mean | range |
 |---|---|---|---|---|
-| diffpair_offset_mc, signed offset of `diffpair_p` (mV) | sigma at most 2 | 1.553 | -0.055 | -3.31 to 2.92 |
-| diffpair_n_offset_mc, signed offset of `diffpair_n` (mV) | sigma at most 2 | 1.427 | 0.037 | -2.12 to 3.34 |
+| diffpair_offset_mc, signed offset of `diffpair_p` (mV) | sigma at most 2 | 1.278 | 0.250 | -2.06 to 3.39 |
+| diffpair_n_offset_mc, signed offset of `diffpair_n` (mV) | sigma at most 2 | 0.732 | -0.004 | -1.60 to 1.19 |
 
-A locked row takes one value a sample, so diffpair_offset_mc holds `diffpair_p` (the
-op-amp's pair) and the project's own row diffpair_n_offset_mc holds `diffpair_n` to the same
-bar. The means and ranges come from the run.log of each sample.
+A locked row takes one value a sample, so diffpair_offset_mc holds `diffpair_p` and the
+project's own row diffpair_n_offset_mc holds `diffpair_n` to the same bar. The means and
+ranges come from the run.log of each sample.
+
+## Under the classic library
+
+`python -m nicecap.classic signoff/primitives.toml diffpair --corners all --samples 40` on
+commit 1cae928, 2026-12-21, reran the decks of the run above with the kit's
+sky130.lib.spice in place of signoff's combined models: tt, ss and ff with the R and C
+corner of each, and tt_mm with seeds 1 to 40.
+
+At the five corners both pairs balance to within 1 nV under both model sets (diffpair_offset,
+limit 100 uV, largest 6.8e-10 uV under the classic library and 6.2e-07 uV under signoff's).
+
+| row, tt_mm, 40 samples | limit | models | sigma | mean | range |
+|---|---|---|---|---|---|
+| diffpair_offset_mc, `diffpair_p` (mV) | sigma at most 2 | classic | 1.261 | -0.208 | -2.94 to 2.30 |
+| | | combined | 1.278 | 0.250 | -2.06 to 3.39 |
+| diffpair_n_offset_mc, `diffpair_n` (mV) | sigma at most 2 | classic | 1.569 | -0.017 | -2.38 to 3.62 |
+| | | combined | 0.732 | -0.004 | -1.60 to 1.19 |
+
+Every row is met under both model sets. The classic library draws 2.1 times signoff's sigma
+for the nfet pair, but about the same for the pfet pair at 0.5 um, and its pfet mismatch
+falls faster with gate length than with area (next section). `diffpair_n` keeps 22 % to the
+limit under the classic library, about 2.4 standard errors of a 40-sample estimate.
+
+## Sizing
+
+Before the resize, `diffpair_p` was 80 um / 0.35 um a side in 8 fingers (the op-amp's pair),
+and `diffpair_n` 40 um / 0.5 um in 4 fingers. Their sigmas were 1.553 mV and 1.427 mV under
+signoff's models (`signoff run signoff/primitives.toml` on commit 5a935d8, 2026-12-20), but
+2.455 mV and 2.515 mV under the classic library, from the classic runner (`python -m nicecap.classic`, run before its commit) on the decks of
+`signoff run signoff/primitives.toml` at commit d932dd4.
+
+The sizes were chosen in probe runs outside the project: plain ngspice decks at schematic
+level, each finger its own device, the bias of `benches/diffpair.sp`, classic library
+tt_mm, 40 seeds (not committed). Sigma of the offset:
+
+| pair | fingers a side | classic (mV) |
+|---|---|---|
+| pfet | 8 of 10 / 0.35 um (before) | 2.57 (combined 1.56) |
+| pfet | 16 of 10 / 0.35 um | 2.07 |
+| pfet | 12 of 10 / 0.5 um (chosen) | 1.50 |
+| pfet | 8 of 10 / 0.7 um | 1.39 |
+| nfet | 4 of 10 / 0.5 um (before) | 2.19 |
+| nfet | 8 of 10 / 0.5 um | 1.92 |
+| nfet | 4 of 10 / 1 um (chosen) | 1.52 |
+
+A 40-sample estimate spreads about 11 % (one sigma), so these single estimates rank the
+sizes only roughly, and 12 of 10 / 0.5 um and 8 of 10 / 0.7 um are not told apart. Under
+the classic library longer gates did better than their area alone suggests: 16 of 10 /
+0.35 um has the area of 8 of 10 / 0.7 um and gave 2.07 mV against 1.39 mV. On the
+extracted pairs the chosen sizes gave 1.261 mV and 1.569 mV (section above).
 
 ## Checks against hand calculations
 
-`tests/test_diffpair.py` takes the kit's Vth matching coefficients (5.856 mV um for
+`tests/test_diffpair.py` reads the sizes from `xschem/diffpair_p.sch` and
+`xschem/diffpair_n.sch` and takes the kit's Vth matching coefficients (5.856 mV um for
 pfet_01v8, 3.356 mV um for nfet_01v8) and the area of one side. Each extracted finger is its
 own device with its own draw, so the offset sigma is sqrt(2) A / sqrt(W L) of a whole side.
+The hand figures below come from the test's own functions on commit 1cae928, against the
+40 samples of the signoff run above.
 
-- `diffpair_p`: 1.565 mV by hand against 1.553 mV from the 40 samples.
-- `diffpair_n`: the kit's nfet model scales its Vth draw by a factor of W and L (1.12 for
-  fingers of 10 um by 0.5 um), which gives 1.188 mV against 1.427 mV. The 40-sample estimate
-  carries about 11 % of statistical spread.
+- `diffpair_p`: 1.069 mV by hand against 1.278 mV from the 40 samples (ratio 1.20).
+- `diffpair_n`: the kit's nfet model scales its Vth draw by a factor of W and L (1.050 for
+  fingers of 10 um by 1 um), which gives 0.788 mV against 0.732 mV (ratio 0.93).
 
-The test accepts 0.7 to 1.3 for each.
+The test accepts 0.7 to 1.3 for each. The 40-sample estimate carries about 11 % of
+statistical spread, so `diffpair_p`'s ratio lies near two standard errors from 1.
 
 Note that a schematic-level run of a pair drawn as one device with `m` fingers gives one draw
 for all fingers: a probe at schematic level outside the project (plain ngspice deck, pfet
@@ -90,21 +146,24 @@ device of 80 um.
 ## Fault
 
 `tests/faults/pair_missized.patch` widens the first side-A finger by 1 um in the generator
-and in both schematics alike. LVS still matches, and the offset row fails: 666 uV for
-`diffpair_p` and 1072 uV for `diffpair_n` at tt (`signoff sim signoff/primitives.toml
-diffpair --corner tt` with the patch applied). The jog below the wider finger also breaks
-poly.7 in drc.
+and in both schematics alike. LVS still matches, and the offset row fails. In the faults
+check of the signoff run above it read 425 uV for `diffpair_p` and 1094 uV for `diffpair_n`
+at tt, and 335 to 1273 uV over the five corners (the largest `diffpair_n` at ss_hot). The
+patch also notes a poly.7 error at the jog below the wider finger, which that run, limited
+to the offset row, does not check.
 
 ## Corner crossings
 
-`signoff sim signoff/crossings/primitives.toml diffpair` (2026-12-20, outside CI) ran the
-bench at ss with low R and C and at ff with high R and C, cold and hot. Every offset stays
-below 1 nV, as at the five corners.
+`signoff sim signoff/crossings/primitives.toml diffpair --samples 0` (commit 1cae928,
+2026-12-21, outside CI) ran the bench at ss with low R and C and at ff with high R and C,
+cold and hot. Every offset stays below 1 nV, as at the five corners.
 
 ## Layout rules
 
-`make check-intent` passes both pairs: every gate lies in a closed tap ring of its type, and
-every row shared by two or more devices ends in a dummy gate at each end.
+`make check-intent` passed both pairs in the guard_ring_missing fault's run of the signoff
+run above, whose patch changes only the switch's generator: every gate lies in a closed tap
+ring of its type, and every row shared by two or more devices ends in a dummy gate at each
+end.
 
 ## Not covered
 

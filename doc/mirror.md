@@ -87,8 +87,10 @@ to 1.2 V (`mirror_n`, the output resistance falls to 10.3 Mohm at 0.85 V) and fr
 ## Figures
 
 From `signoff run signoff/primitives.toml` on commit cb7652d, 2026-12-20, extracted netlists.
-The ratio error is the largest |Iout / (k Iin) - 1| over the output range in 20 mV steps. The
-output resistance comes from an AC analysis at the middle of the range.
+The run on commit 1cae928, 2026-12-21, gave the same figures, means and ranges, since the
+mirrors did not change. The ratio error is the largest |Iout / (k Iin) - 1| over the output
+range in 20 mV steps. The output resistance comes from an AC analysis at the middle of the
+range.
 
 | figure | limit | instance | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -117,6 +119,38 @@ instances at every corner.
 The corner crossings (`signoff sim signoff/crossings/primitives.toml mirror --samples 0`,
 2026-12-20, outside CI) give the same figures as the five corners, because the extraction
 holds no wire resistance and the bench is at DC.
+
+## Under the classic library
+
+`python -m nicecap.classic signoff/primitives.toml mirror --corners all --samples 40` on
+commit 1cae928, 2026-12-21, reran the decks of signoff's run on that commit with the kit's
+sky130.lib.spice in place of signoff's combined models: tt, ss and ff with the R and C
+corner of each, and tt_mm with seeds 1 to 40. The per-instance figures come from the
+run.log of each run.
+
+| row | instance | models | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| mirror_ratio (%), at most 1 | `mirror_n` | classic | 0.080 | 0.047 | 0.213 | 0.033 | 0.264 |
+| | | combined | 0.082 | 0.048 | 0.220 | 0.037 | 0.255 |
+| | `mirror_p` | classic | 0.083 | 0.144 | 0.239 | 0.046 | 0.318 |
+| | | combined | 0.083 | 0.096 | 0.271 | 0.064 | 0.297 |
+| mirror_rout (Mohm), at least 10 | `mirror_n` | classic | 189.6 | 146.1 | 119.4 | 244.7 | 226.0 |
+| | | combined | 171.7 | 142.4 | 124.2 | 205.8 | 188.2 |
+| | `mirror_p` | classic | 190.8 | 41.2 | 216.1 | 137.2 | 364.6 |
+| | | combined | 190.1 | 62.7 | 267.7 | 95.1 | 309.9 |
+
+| row, tt_mm, 40 samples | limit | models | sigma | mean | range |
+|---|---|---|---|---|---|
+| mirror_ratio_mc, `mirror_n` (%) | sigma at most 1 | classic | 0.691 | 0.068 | -1.57 to 1.18 |
+| | | combined | 0.619 | -0.186 | -1.49 to 0.95 |
+| mirror_p_ratio_mc, `mirror_p` (%) | sigma at most 1 | classic | 0.621 | -0.024 | -1.52 to 1.28 |
+| | | combined | 0.665 | -0.050 | -1.26 to 1.61 |
+
+Every row is met under both model sets. The ratio errors at tt agree within 0.003 points.
+At ss_cold the classic library gives `mirror_p` 41.2 Mohm of output resistance against
+62.7 Mohm, still four times the limit, and 0.144 % of ratio error against 0.096 %. The
+sigmas differ by 12 % (`mirror_n`, higher under the classic library) and 7 % (`mirror_p`,
+lower), within the spread of two 40-sample estimates (about 16 %, one sigma).
 
 ## Check against a hand calculation
 
