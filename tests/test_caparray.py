@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from nicecap.__main__ import main
 from nicecap.primitives import caparray
 from nicecap.primitives.params import ParamError
 from kit import COMBINED, cap_parameter, mim_fF
@@ -44,6 +45,43 @@ def test_bad_parameter_refused(values, words):
 def test_smallest_unit_is_drawn():
     cell = caparray.draw("a", unit_um="2", bits="2")
     assert sum(1 for layer, _ in cell.shapes if layer == "mimcap") == 2 + 10
+
+
+@pytest.mark.parametrize("unit_um", ["4.275", "2.375", "2.305"])
+def test_unit_of_odd_grid_steps_is_drawn(unit_um):
+    # half such a unit is off the grid: the dummies' via3 and the bridges sit 2.5 nm low
+    cell = caparray.draw("a", unit_um=unit_um)
+    unit = round(float(unit_um) * 1000)
+    caps = [r for layer, r in cell.shapes if layer == "mimcap"]
+    assert len(caps) == 8 + 16
+    assert all(r.w == unit and r.h == unit for r in caps)
+    m4 = [r for layer, r in cell.shapes if layer == "m4"]
+    across = [r for r in m4 if r.h == caparray.BRIDGE_W]       # dummies' and row bridges
+    up = [r for r in m4 if r.w == caparray.BRIDGE_W]           # column bridges
+    assert len(across) > 16 and up
+    for b in across:
+        cap = next(c for c in caps if c.y0 <= b.y0 and b.y1 <= c.y1)
+        assert (b.y0 + b.y1) - (cap.y0 + cap.y1) == -5
+    for b in up:
+        cap = next(c for c in caps if c.x0 <= b.x0 and b.x1 <= c.x1)
+        assert (b.x0 + b.x1) - (cap.x0 + cap.x1) == -5
+    assert sum(1 for layer, _ in cell.shapes if layer == "via3") == 16
+
+
+@pytest.mark.parametrize("unit_um", ["4.275", "2.375", "2.305"])
+def test_unit_of_odd_grid_steps_builds_in_magic(tmp_path, unit_um):
+    assert main(["build", "caparray", f"unit_um={unit_um}", "--name", "x",
+                 "--out", str(tmp_path)]) == 0
+    assert "<< mimcap >>" in (tmp_path / "x.mag").read_text()
+
+
+def test_reference_unit_keeps_its_centred_bridges():
+    cell = caparray.draw("a", unit_um="18")
+    caps = [r for layer, r in cell.shapes if layer == "mimcap"]
+    vias = [r for layer, r in cell.shapes if layer == "via3"]
+    for v in vias:
+        cap = next(c for c in caps if c.y0 <= v.y0 and v.y1 <= c.y1)
+        assert v.y0 + v.y1 == cap.y0 + cap.y1
 
 
 def mismatch_coefficient():

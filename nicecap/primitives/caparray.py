@@ -1,5 +1,5 @@
 from .. import rules as R
-from ..geometry import Cell, Rect, bbox
+from ..geometry import Cell, Rect, bbox, snap_down
 from ..route import VIA1_W, VIA2_EXT, VIA2_W, via1, via2
 from . import params as P
 from .guardring import draw_ring
@@ -85,7 +85,7 @@ def draw_unit(cell, x0, y0, unit, dummy):
     v = via2(cell, bottom.x0 + R.VIA2_M3_ENC, y0, vertical=False)
     if dummy:
         # the top plate down to the bottom plate through a via3 on the tab
-        mid = y0 + unit // 2
+        mid = y0 + snap_down(unit // 2)
         v3 = Rect(bottom.x0 + 100, mid - VIA3_W // 2, bottom.x0 + 100 + VIA3_W, mid + VIA3_W // 2)
         cell.paint("via3", v3)
         cell.paint("m4", Rect(v3.x0 - TOP_SURROUND, mid - BRIDGE_W // 2,
@@ -128,7 +128,7 @@ def draw(name, **values):
     # top plates: metal4 between neighbouring active units
     for (r, c) in where:
         x0, y0 = (c + 1) * x_pitch, (r + 1) * y_pitch
-        mid_x, mid_y = x0 + unit // 2, y0 + unit // 2
+        mid_x, mid_y = x0 + snap_down(unit // 2), y0 + snap_down(unit // 2)
         if (r, c + 1) in where:
             cell.paint("m4", Rect(x0 + unit - CONTACT_INSET, mid_y - BRIDGE_W // 2,
                                   x0 + x_pitch + CONTACT_INSET, mid_y + BRIDGE_W // 2))
