@@ -3,7 +3,6 @@ import re
 import sys
 from pathlib import Path
 
-from .geometry import GridError
 from .magic import MagicError, build
 from .primitives import BY_NAME, BY_SYMBOL
 from .primitives.params import ParamError
@@ -64,6 +63,7 @@ def main(argv=None):
     s.add_argument("schematic")
     s.add_argument("--out", default="build/mag")
     a = ap.parse_args(argv)
+    mod, values = None, {}
     try:
         if a.cmd == "build":
             if a.primitive not in BY_NAME:
@@ -76,8 +76,14 @@ def main(argv=None):
             name = Path(a.schematic).stem
         cell = mod.draw(name, **values)         # every check happens before Magic runs
         mag = build(cell, a.out)
-    except (ParamError, GridError, ValueError) as e:
+    except ParamError as e:
         print(f"nicecap: {e}", file=sys.stderr)
+        return 2
+    except ValueError as e:
+        # not a refused parameter: the generator failed on values that passed its checks
+        given = " ".join(f"{k}={v}" for k, v in values.items()) or "its defaults"
+        print(f"nicecap: {mod.NAME if mod else a.cmd} with {given} failed in the generator: {e}",
+              file=sys.stderr)
         return 2
     except MagicError as e:
         print(f"nicecap: {e}", file=sys.stderr)

@@ -12,6 +12,15 @@ KINDS = {
 # derived sizes (nm)
 SD_M1_W = R.VIA1_DRAWN          # a source/drain metal1 strip is wide enough to land a via1
 GATE_BAR_GAP = R.PLICON_PDIFF_SPACE   # diffusion edge to the gate bar's poly contacts
+PAD_W = R.LICON + 2 * R.POLY_ENC_LICON  # a gate's own contact pad, without a gate bar
+
+
+def pads_fit(l_nm):
+    """Whether gates of length l_nm, each with its own contact pad, keep poly.2 between the pads."""
+    return R.LICON + 2 * R.LICON_GATE_SPACE + l_nm - max(l_nm, PAD_W) >= R.POLY_SPACE
+
+
+PADDED_L_MIN = next(l for l in range(R.MOS_L_MIN, PAD_W + 5, 5) if pads_fit(l))
 
 
 @dataclass
@@ -70,8 +79,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
     assert R.LICON + 2 * gap >= R.DIFF_EXT_GATE      # poly.7 between gates
     assert gap + R.LICON + end >= R.DIFF_EXT_GATE    # poly.7 at the row ends
 
-    pad_w = max(l_nm, R.LICON + 2 * R.POLY_ENC_LICON)
-    if not gate_bar and pitch - pad_w < R.POLY_SPACE:
+    if not gate_bar and not pads_fit(l_nm):
         raise ValueError(f"gate length {l_nm / 1000:g} um is too short for a contact on "
                          f"every gate (poly.2 between the pads)")
 

@@ -1,6 +1,6 @@
 from .. import rules as R
 from ..geometry import Cell, Rect, bbox
-from ..mos import SD_M1_W, draw_row
+from ..mos import PADDED_L_MIN, SD_M1_W, draw_row
 from ..route import VIA1_EXT, VIA1_W, VIA2_W, via1, via2
 from . import params as P
 from .guardring import draw_ring
@@ -40,13 +40,21 @@ def check(p):
     if f % 4:
         raise P.ParamError(f"fingers = {f}: must be a multiple of 4 (fingers per side, in "
                            f"pairs that share a drain, and in one row or two)")
+    w = p["w_nm"] / 1000
     finger_nm = p["w_nm"] // f
     if finger_nm * f != p["w_nm"] or finger_nm % 5:
-        raise P.ParamError(f"w_um / fingers = {p['w_nm'] / f / 1000:g} um per finger is off "
+        raise P.ParamError(f"w_um = {w:g}: {w / f:g} um per finger (fingers = {f}) is off "
                            f"the 5 nm grid")
     if finger_nm < R.MOS_W_MIN:
-        raise P.ParamError(f"w_um / fingers = {finger_nm / 1000:g} um is below the kit minimum "
-                           f"{R.MOS_W_MIN / 1000:g} um")
+        raise P.ParamError(f"w_um = {w:g}: {finger_nm / 1000:g} um per finger (fingers = {f}) "
+                           f"is below the kit minimum {R.MOS_W_MIN / 1000:g} um")
+    l_nm = p["l_nm"]
+    if l_nm < R.MOS_L_MIN:
+        raise P.ParamError(f"l_um = {l_nm / 1000:g} is below the kit minimum "
+                           f"{R.MOS_L_MIN / 1000:g} um (poly.1a)")
+    if l_nm < PADDED_L_MIN:
+        raise P.ParamError(f"l_um = {l_nm / 1000:g} is too short for a contact on every gate: "
+                           f"the pair needs {PADDED_L_MIN / 1000:g} um (poly.2 between the pads)")
     return f // rows, finger_nm
 
 

@@ -25,12 +25,25 @@ NWELL_OVER_DNWELL = 400  # nwell.5a: n-well beyond the deep n-well
 OUTER_GAP = 300         # n-well to the substrate ring (difftap.11 and more)
 
 
-def _finger_nm(total_nm, fingers, name):
-    w = total_nm // fingers
-    if w * fingers != total_nm or w % 5:
-        raise P.ParamError(f"{name} / fingers = {total_nm / fingers / 1000:g} um per finger "
-                           f"is off the 5 nm grid")
-    return w
+def check(p):
+    """Refuse a switch the kit cannot draw; return the nfet and pfet finger widths."""
+    f = p["fingers"]
+    widths = []
+    for name in ("wn_um", "wp_um"):
+        total = p[name[:-3] + "_nm"]
+        w = total // f
+        if w * f != total or w % 5:
+            raise P.ParamError(f"{name} = {total / 1000:g}: {total / f / 1000:g} um per finger "
+                               f"(fingers = {f}) is off the 5 nm grid")
+        if w < R.MOS_W_MIN:
+            raise P.ParamError(f"{name} = {total / 1000:g}: {w / 1000:g} um per finger "
+                               f"(fingers = {f}) is below the kit minimum "
+                               f"{R.MOS_W_MIN / 1000:g} um")
+        widths.append(w)
+    if p["l_nm"] < R.MOS_L_MIN:
+        raise P.ParamError(f"l_um = {p['l_nm'] / 1000:g} is below the kit minimum "
+                           f"{R.MOS_L_MIN / 1000:g} um (poly.1a)")
+    return widths
 
 
 def draw(name, **values):
@@ -43,8 +56,7 @@ def draw_switch(name, values, tied):
     ring on vss."""
     p = P.parse(PARAMS, values)
     f = p["fingers"]
-    wn = _finger_nm(p["wn_nm"], f, "wn_um")
-    wp = _finger_nm(p["wp_nm"], f, "wp_um")
+    wn, wp = check(p)
     cell = Cell(name)
 
     # two rows on one baseline
