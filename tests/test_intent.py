@@ -55,12 +55,11 @@ def ringed(name, row_kind, ring_kind, change):
     # sources joined in metal2, so both fingers make one device
     wire(cell, "m2", strip_via(cell, row.sources[0]), strip_via(cell, row.sources[1]))
     inner = row.outline.grown(RING_GAP)
-    first = len(cell.shapes)
-    draw_ring(cell, ring_kind, inner, RING_NM)
-    ring = cell.shapes[first:]
-    del cell.shapes[first:]
+    # The ring is drawn apart, because draw_ring refuses the wrong kinds that some cases need.
+    ring = Cell("ring")
+    draw_ring(ring, ring_kind, inner, RING_NM)
     x = (inner.x0 + inner.x1) // 2 // GRID_NM * GRID_NM
-    for layer, r in ring:
+    for layer, r in ring.shapes:
         # a 5 nm cut through the top side
         if change == "gap" and r.y0 >= inner.y1 and r.x0 < x < r.x1:
             cell.paint(layer, Rect(r.x0, r.y0, x, r.y1))

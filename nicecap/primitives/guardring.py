@@ -31,10 +31,84 @@ def check(p):
                              f"{INNER_MIN / 1000:g} um")
 
 
+def overlaps(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def touches(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def uncovered(rect, covers):
+    """The pieces of `rect` that no rectangle of `covers` overlaps."""
+    pieces = [rect]
+    for c in covers:
+        rest = []
+        for p in pieces:
+            if not overlaps(p, c):
+                rest.append(p)
+                continue
+            xa, xb = max(p.x0, c.x0), min(p.x1, c.x1)
+            if p.x0 < c.x0:
+                rest.append(Rect(p.x0, p.y0, c.x0, p.y1))
+            if c.x1 < p.x1:
+                rest.append(Rect(c.x1, p.y0, p.x1, p.y1))
+            if p.y0 < c.y0:
+                rest.append(Rect(xa, p.y0, xb, c.y0))
+            if c.y1 < p.y1:
+                rest.append(Rect(xa, c.y1, xb, p.y1))
+        pieces = rest
+    return pieces
+
+
+def well_of(rect, wells):
+    """The n-well pieces joined to those under `rect`."""
+    found = [w for w in wells if overlaps(w, rect)]
+    rest = [w for w in wells if w not in found]
+    grew = True
+    while grew:
+        grew = False
+        for w in list(rest):
+            if any(touches(w, f) for f in found):
+                found.append(w)
+                rest.remove(w)
+                grew = True
+    return found
+
+
+def check_devices(cell, kind, inner, well):
+    """Refuse a ring of the wrong kind for the devices already painted inside it: an n-tap
+    ring's n-well over an nfet, or a p-tap ring round a pfet whose n-well has no n-tap."""
+    def where(r):
+        return f"({r.x0 / 1000:g}, {r.y0 / 1000:g}) um"
+
+    if kind == "ntap":
+        for layer, r in cell.shapes:
+            if layer in ("ndiff", "nfet") and overlaps(r, well):
+                raise ValueError(f"an ntap ring in {cell.name} would put its n-well over the "
+                                 f"{layer} at {where(r)}: an nfet row takes a ptap ring")
+        return
+    wells = [r for layer, r in cell.shapes if layer == "nwell"]
+    taps = [r for layer, r in cell.shapes if layer == "nsd"]
+    for layer, r in cell.shapes:
+        if layer not in ("pdiff", "pfet") or not overlaps(r, inner):
+            continue
+        if uncovered(r, wells):
+            raise ValueError(f"the {layer} at {where(r)} inside a ptap ring in {cell.name} has "
+                             f"no n-well: a pfet row takes an ntap ring")
+        if not any(overlaps(t, w) for t in taps for w in well_of(r, wells)):
+            raise ValueError(f"the {layer} at {where(r)} inside a ptap ring in {cell.name} sits "
+                             f"in an n-well with no n-tap: a pfet row takes an ntap ring, drawn "
+                             f"before any substrate ring round it")
+
+
 def draw_ring(cell, kind, inner, ring_nm):
-    """Paint a tap ring ring_nm wide around `inner`; return its metal1 bottom, top, left, right."""
+    """Paint a tap ring ring_nm wide around `inner`; return its metal1 bottom, top, left, right.
+    A ring of the wrong kind for the devices already inside it is refused."""
     tap, cont = LAYERS[kind]
     r = ring_nm
+    well = inner.grown(r + R.NWELL_ENC_NTAP)
+    check_devices(cell, kind, inner, well)
     x0, y0, x1, y1 = inner.x0, inner.y0, inner.x1, inner.y1
     sides = [
         Rect(x0 - r, y0 - r, x1 + r, y0),      # bottom, over the corners
@@ -62,7 +136,7 @@ def draw_ring(cell, kind, inner, ring_nm):
     for s in sides:
         cell.paint("m1", s)
     if kind == "ntap":
-        cell.paint("nwell", inner.grown(r + R.NWELL_ENC_NTAP))
+        cell.paint("nwell", well)
     return sides
 
 
