@@ -8,9 +8,27 @@ from .geometry import GRID_NM
 # The kit's magicrc sets scalegrid 1 2, so one Magic internal unit is 5 nm.
 UNIT_NM = GRID_NM
 END_MARK = "NICECAP-END"
-# Magic goes on after refusing a command. Look for these lines in its output.
-ERROR_RE = re.compile(r"^(Unrecognized|Error|Cannot|Can't|Couldn't|No such|"
-                      r".*not found|.*invalid|.*illegal)", re.IGNORECASE)
+# Magic 8.3 goes on after refusing a command, and says so only in its output. These are
+# the forms it prints for the commands that tcl_for writes; a Tcl error ("Error parsing")
+# also stops the script before the end mark.
+ERROR_RE = re.compile(
+    r"^(Error\b"                                       # Tcl errors, Magic's own "Error: ..."
+    r"|Unrecognized layer:"                            # paint, erase
+    r"|Unknown layer:"                                 # label
+    r"|Unknown vector outline font"                    # label: a bad position
+    r"|Coordinate value cannot be parsed"              # box values
+    r"|Usage:"                                         # a wrong number of arguments
+    r"|Label name contains illegal"                    # label: a space, a slash, a control
+    r"|Can't have null label name"
+    r"|Exactly one label may be present under the cursor box"    # port make
+    r"|Cell \S+ couldn't be read"                      # load
+    r"|(Warning: )?Cannot open"                        # save, gds write
+    r"|Calma output error"                             # gds write
+    r"|\S+ (is not|isn't) a valid \w+)")                # a bad option
+# Magic refuses these in a label's text.
+LABEL_REFUSED = re.compile(r"[ /]|[^\x21-\x7e]")
+# Tcl specials in a word
+TCL_SPECIAL = re.compile(r"([^\w.+-])")
 
 
 class MagicError(RuntimeError):
@@ -21,6 +39,11 @@ def _u(n):
     if n % UNIT_NM:
         raise MagicError(f"{n} nm is not a whole number of Magic units")
     return n // UNIT_NM
+
+
+def tcl_word(text):
+    """`text` as one Tcl word, with nothing substituted."""
+    return TCL_SPECIAL.sub(r"\\\1", text)
 
 
 def tcl_for(cell, out_dir="."):
@@ -38,9 +61,12 @@ def tcl_for(cell, out_dir="."):
         lines.append(f"box values {_u(r.x0)} {_u(r.y0)} {_u(r.x1)} {_u(r.y1)}")
         lines.append(f"paint {layer}")
     for lb in cell.labels:
+        if not lb.text or LABEL_REFUSED.search(lb.text):
+            raise MagicError(f"label {lb.text!r} in {cell.name}: Magic refuses an empty label "
+                             f"and a space, a slash or a control character in one")
         r = lb.rect
         lines.append(f"box values {_u(r.x0)} {_u(r.y0)} {_u(r.x1)} {_u(r.y1)}")
-        lines.append(f"label {lb.text} c {lb.layer}")
+        lines.append(f"label {tcl_word(lb.text)} c {lb.layer}")
         if lb.port:
             lines.append(f"port make {lb.port}")
     # Saving to a path renames the cell to that path, and the GDS would carry it. Save from
@@ -53,6 +79,11 @@ def tcl_for(cell, out_dir="."):
         "quit -noprompt",
     ]
     return "\n".join(lines) + "\n"
+
+
+def refusals(output):
+    """The lines of Magic's output that say it refused a command."""
+    return [ln.strip() for ln in output.splitlines() if ERROR_RE.match(ln.strip())]
 
 
 def run(tcl_path, log_path=None, cwd=None):
@@ -74,7 +105,7 @@ def run(tcl_path, log_path=None, cwd=None):
     out = p.stdout + p.stderr
     if log_path:
         Path(log_path).write_text(out)
-    bad = [ln for ln in out.splitlines() if ERROR_RE.match(ln.strip())]
+    bad = refusals(out)
     if p.returncode != 0:
         raise MagicError(f"magic exited {p.returncode} on {tcl_path}")
     if bad:
