@@ -11,7 +11,7 @@ SCHEMATICS := $(shell $(PYTHON) -m nicecap.cells schematic)
 MAGS := $(CELLS:%=build/mag/%.mag)
 GDSES := $(CELLS:%=build/mag/%.gds)
 SPICES := $(SCHEMATICS:%=build/spice/%.spice)
-LAYOUT_SRC := $(wildcard nicecap/*.py nicecap/primitives/*.py)
+LAYOUT_SRC := $(wildcard nicecap/*.py nicecap/primitives/*.py nicecap/blocks/*.py)
 SCHEM_SRC := $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
 
 .PHONY: all build signoff test check-intent clean

@@ -94,6 +94,14 @@ CL9 o9 0 0.200p
 Vdd9 vdd9 0 {vdd}
 Ib9 vdd9 ib9 2u
 X9 vdd9 0 ib9 cm n9 o9 opamp
+* TAIL MARGIN
+* Extraction renumbers MT's fingers, so its vdsat cannot be read by name. A replica of one
+* finger takes op-amp 1's tail gate and drain voltages through E sources, on its own supply,
+* so it has MT's Vgs, Vds and Vbs, and so MT's vdsat, and loads nothing.
+Vrep rep_s 0 {vdd}
+Erep_g rep_g 0 x1.vbt 0 1
+Erep_d rep_d 0 x1.tail 0 1
+Xrep rep_d rep_g rep_s rep_s sky130_fd_pr__pfet_01v8 L=1 W=6 nf=1
 * SETTLING
 * beta = 2.9 / (2.9 + 7.1) = 0.29 with 10 pF at the output; the input steps at 1 us so that
 * the output steps by 0.23 V up (op-amp 10) and down (op-amp 11)
@@ -120,7 +128,7 @@ X11 vdd11 0 ib11 cm s11 o11 opamp
 set num_threads=1
 op
 let idd = -i(vdd1) * 1e6
-let margin = (v(vdd1) - v(x1.tail) - abs(@m.x1.xmt.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let margin = (v(vdd1) - v(x1.tail) - abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let offset = (v(o4) - 0.45) * 1e3
 echo "idd_uA = $&idd"
 echo "tail_margin_mV = $&margin"

@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import blocks
 from .geometry import GridError
 from .magic import MagicError, build
 from .primitives import BY_NAME, BY_SYMBOL
@@ -60,7 +61,9 @@ def main(argv=None):
     b.add_argument("params", nargs="*", help="name=value, in the symbol's names")
     b.add_argument("--name", help="cell name (default: the primitive's name)")
     b.add_argument("--out", default="build/mag")
-    s = sub.add_parser("sch", help="draw the instance that an xschem schematic places")
+    s = sub.add_parser("sch", help="draw the instance that an xschem schematic places, or the "
+                                   "block that a block schematic (" + ", ".join(sorted(blocks.BY_NAME))
+                                   + ") draws")
     s.add_argument("schematic")
     s.add_argument("--out", default="build/mag")
     a = ap.parse_args(argv)
@@ -71,6 +74,9 @@ def main(argv=None):
                                  f"there are: {', '.join(sorted(BY_NAME))}")
             mod, values, name = BY_NAME[a.primitive], parse_assignments(a.params), \
                 a.name or a.primitive
+        elif Path(a.schematic).stem in blocks.BY_NAME:
+            name = Path(a.schematic).stem
+            mod, values = blocks.BY_NAME[name], {"schematic_path": a.schematic}
         else:
             mod, values = instance_from_sch(a.schematic)
             name = Path(a.schematic).stem

@@ -112,10 +112,14 @@ class Label:
 
 @dataclass
 class Cell:
-    """A flat cell: painted rectangles and port labels, written to Magic by magic.py."""
+    """A flat cell: painted rectangles and port labels, written to Magic by magic.py.
+
+    Marks are named rectangles that are not painted: where a generator left a wire or a
+    ring, for the code that places the cell in a larger one."""
     name: str
     shapes: list = field(default_factory=list)      # (layer, Rect), painted in order
     labels: list = field(default_factory=list)
+    marks: dict = field(default_factory=dict)
 
     def paint(self, layer, rect):
         if layer not in LAYERS:
@@ -132,3 +136,15 @@ class Cell:
             raise ValueError(f"port {text!r} labelled twice in {self.name}")
         n = 1 + sum(1 for lb in self.labels if lb.port)
         self.labels.append(Label(text, layer, rect, n))
+
+    def label(self, text, layer, rect):
+        """A net's name, not a port."""
+        if layer not in LAYERS:
+            raise ValueError(f"unknown layer {layer!r}")
+        self.labels.append(Label(text, layer, rect, 0))
+
+    def mark(self, name, rect):
+        if not isinstance(rect, Rect):
+            raise TypeError(f"mark wants a Rect, got {rect!r}")
+        self.marks[name] = rect
+        return rect

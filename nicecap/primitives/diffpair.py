@@ -118,7 +118,7 @@ def draw(name, **values):
             ends = [(y0, y1) for bl, n, y0, y1 in buses if n == net and bl == via_layer]
             lo, hi = min(y0 for y0, _ in ends), max(y1 for _, y1 in ends)
             cx = columns[column]
-            cell.paint(layer, Rect(cx, lo, cx + JOIN_W, hi))
+            cell.paint(layer, cell.mark(column, Rect(cx, lo, cx + JOIN_W, hi)))
             for y0, _ in ends:
                 via2(cell, cx + (JOIN_W - VIA2_W) // 2, y0 + (BUS_W - VIA2_W) // 2)
 
@@ -130,6 +130,7 @@ def draw(name, **values):
     # guard ring, the dummy gates tied to it
     inner = bbox(r for layer, r in cell.shapes if layer != "nwell").grown(RING_GAP)
     ring = draw_ring(cell, "ntap" if p["kind"] == "pfet" else "ptap", inner, RING_NM)
+    cell.mark("ring", inner.grown(RING_NM))
     middle = (inner.x0 + inner.x1) // 2
     for pad in dummy_pads:
         if pad.x1 < middle:

@@ -170,12 +170,13 @@ def draw(name, **values):
     # ports: iin out to the left, iout to the right, vcas up, the rail on the ring
     iin_y0, iin_y1 = cascode_ys["iin"]
     iout_y0, iout_y1 = cascode_ys["iout"]
-    cell.paint("m2", Rect(outer.x0, iin_y0, cascode_strips[0].x0, iin_y1))
-    cell.paint("m2", Rect(cascode_strips[-1].x1, iout_y0, outer.x1, iout_y1))
+    cell.paint("m2", cell.mark("iin", Rect(outer.x0, iin_y0, cascode_strips[0].x0, iin_y1)))
+    cell.paint("m2", cell.mark("iout", Rect(cascode_strips[-1].x1, iout_y0, outer.x1, iout_y1)))
     vcas_y = (vcas_bar.y0 + vcas_bar.y1 - VIA1_W) // 2 // 5 * 5
     top = via1(cell, centre - VIA1_W // 2, vcas_y, vertical=False)
     vcas = Rect(top.x0 - VIA1_EXT, top.y0, top.x1 + VIA1_EXT, outer.y1)
-    cell.paint("m2", vcas)
+    cell.paint("m2", cell.mark("vcas", vcas))
+    cell.mark("ring", outer)
     cell.port("iin", "m2", Rect(outer.x0, iin_y0, outer.x0 + BUS_W, iin_y1))
     cell.port("iout", "m2", Rect(outer.x1 - BUS_W, iout_y0, outer.x1, iout_y1))
     cell.port("vcas", "m2", Rect(vcas.x0, outer.y1 - BUS_W, vcas.x1, outer.y1))
