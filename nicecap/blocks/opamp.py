@@ -36,6 +36,7 @@ CHANNEL = 3000          # the nfet ring to the mirror: three metal2 tracks
 CAP_CLEAR = 1500        # unrelated metal3 to the MIM cap (capm.11 asks 1.34 um)
 VIA3_W = 320            # Magic's drawn via3
 RAIL_SPACE = 200        # dummy pads to the rail below them
+EDGE = 200              # ports past the rings' outer edges
 
 
 def sizes(path):
@@ -405,19 +406,25 @@ def draw(name, schematic_path):
                           cap_x0 + CONTACT_INSET + 1000, plate_y + 300))
 
     # PORTS
-    edge = bbox(r for layer, r in cell.shapes if layer != "nwell")
-    top = max(edge.y1, p_outer.y1)
+    # each reaches EDGE past the rings, beyond their wells and implants, so it is on the edge
+    top = p_outer.y1 + EDGE
+    left_edge = min(n_outer.x0, p_outer.x0) - EDGE
     # inputs: up from the pair's gate joiners in metal4, both alike
+    ports = {}
     for net, column in (("inn", "g1"), ("inp", "g2")):
         x, _ = middle(p[column])
         via3_at(cell, x, middle(p["ring"])[1])
         wire = vertical(cell, "m4", x, middle(p["ring"])[1] - VIA3_W // 2, top)
-        cell.port(net, "m4", Rect(wire.x0, top - 400, wire.x1, top))
+        ports[net] = ("m4", Rect(wire.x0, top - WIRE, wire.x1, top))
     out_wire = vertical(cell, "m2", right["out"], middle(out_top)[1], top, VIA1_W)
-    cell.port("out", "m2", Rect(out_wire.x0, top - 400, out_wire.x1, top))
-    cell.port("vdd", "m1", p_ring[1])
-    cell.port("vss", "m1", n_ring[0])
-    cell.port("ibias", "m2", Rect(n_outer.x0, ibias_wire.y0, n_outer.x0 + 400, ibias_wire.y1))
+    ports["out"] = ("m2", Rect(out_wire.x0, top - WIRE, out_wire.x1, top))
+    ports["vdd"] = ("m1", cell.paint("m1", Rect(p_outer.x0, p_outer.y1, p_outer.x1, top)))
+    bottom = n_outer.y0 - EDGE
+    ports["vss"] = ("m1", cell.paint("m1", Rect(n_outer.x0, bottom, n_outer.x1, n_outer.y0)))
+    cell.paint("m2", Rect(left_edge, ibias_wire.y0, ibias_wire.x1, ibias_wire.y1))
+    ports["ibias"] = ("m2", Rect(left_edge, ibias_wire.y0, left_edge + WIRE, ibias_wire.y1))
+    for net in PORTS:
+        cell.port(net, *ports[net])
 
     # inner nets by name
     label_at(cell, "tail", "m2", tail_bus)
