@@ -26,6 +26,8 @@ LAYERS = {
     "psdm": (94, 20),
 }
 GDS_HEADER = b"\x00\x06\x00\x02"        # the HEADER record every GDS file starts with
+ARRAY_REACH_UM = 5.0    # MIM units closer than this belong to one array
+NOTE = "note: "
 
 
 class IntentError(RuntimeError):
@@ -173,13 +175,48 @@ def distinct(values, tolerance):
     return out
 
 
+def arrays(units, reach):
+    """The units grouped into arrays: boxes within `reach` of each other, directly or through
+    other units, are one array."""
+    group = list(range(len(units)))
+
+    def root(i):
+        while group[i] != i:
+            group[i] = group[group[i]]
+            i = group[i]
+        return i
+
+    for i, a in enumerate(units):
+        near = a.enlarged(reach, reach)
+        for j in range(i + 1, len(units)):
+            if near.overlaps(units[j]) or near.touches(units[j]):
+                group[root(j)] = root(i)
+    out = collections.defaultdict(list)
+    for i, box in enumerate(units):
+        out[root(i)].append(box)
+    return sorted(out.values(), key=lambda boxes: (boxes[0].center().y, boxes[0].center().x))
+
+
 def dummy_units(layers, dbu):
     """Every capacitor array is a full grid of units of one size, three or more rows and
-    columns, so that its outer ring can be dummies. A unit is one merged MIM cap region."""
+    columns, so that its outer ring can be dummies. A unit is one merged MIM cap region, and
+    units within ARRAY_REACH_UM of each other form one array. A lone unit is no array: the rule
+    does not hold it, and it is named in a note."""
     units = sorted((polygon.bbox() for polygon in layers["capm"].each_merged()),
                    key=lambda box: (box.center().y, box.center().x))
-    if len(units) < 2:
-        return []
+    found = []
+    for boxes in arrays(units, round(ARRAY_REACH_UM / dbu)):
+        if len(boxes) == 1:
+            box = boxes[0]
+            found.append(f"note: a lone unit of {box.width() * dbu:.3f} x "
+                         f"{box.height() * dbu:.3f} um at {at(box.center(), dbu)} is no array")
+        else:
+            found += array_units(boxes, dbu)
+    return found
+
+
+def array_units(units, dbu):
+    """Violations of one array of two or more units."""
     centres = [box.center() for box in units]
 
     # positions on the distinct centres
@@ -210,13 +247,15 @@ RULES = {"guard ring": guard_ring, "dummy gates": dummy_gates, "dummy units": du
 
 
 def check(path):
-    """(cell name, [violation lines]) of one GDS file."""
+    """(cell name, [violation lines], [note lines]) of one GDS file. A rule's message that
+    starts with "note: " says what the rule left out, and is no violation."""
     cell, dbu, layers = load(path)
-    lines = []
+    lines, notes = [], []
     for rule, function in RULES.items():
         for message in function(layers, dbu):
-            lines.append(f"intent {cell}: {rule}: {message}")
-    return cell, lines
+            line = f"intent {cell}: {rule}: {message}"
+            (notes if message.startswith(NOTE) else lines).append(line)
+    return cell, lines, notes
 
 
 def main(argv):
@@ -226,7 +265,7 @@ def main(argv):
     rc = 0
     for path in argv:
         try:
-            cell, lines = check(path)
+            cell, lines, notes = check(path)
         except IntentError as e:
             print(f"intent: {e}", file=sys.stderr)
             rc = 2
@@ -235,7 +274,7 @@ def main(argv):
             print(f"intent: {path}: {type(e).__name__}: {e}", file=sys.stderr)
             rc = 2
             continue
-        for line in lines:
+        for line in notes + lines:
             print(line)
         print(f"intent {cell}: FAIL ({len(lines)})" if lines else f"intent {cell}: pass")
         if lines and rc == 0:

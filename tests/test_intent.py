@@ -35,12 +35,14 @@ CASES = {
 }
 
 ARRAYS = {
-    # name: (columns, rows, unit left out, unit 0.5 um shorter)
-    "caps": (4, 3, None, None),
-    "caps_missing": (4, 3, (3, 0), None),
-    "caps_short": (4, 3, None, (0, 1)),
-    "caps_square": (2, 2, None, None),
-    "caps_one": (1, 1, None, None),
+    # name: (columns, rows, unit left out, unit 0.5 um shorter, gap to one more unit on row 0)
+    "caps": (4, 3, None, None, None),
+    "caps_missing": (4, 3, (3, 0), None, None),
+    "caps_short": (4, 3, None, (0, 1), None),
+    "caps_square": (2, 2, None, None, None),
+    "caps_one": (1, 1, None, None, None),
+    "caps_and_lone": (4, 3, None, None, 5005),       # just past the array's reach
+    "caps_and_near": (4, 3, None, None, 5000),       # just within it
 }
 
 
@@ -102,9 +104,11 @@ def matched(name):
     return cell
 
 
-def capacitors(name, columns, rows, missing, short):
-    """MIM units of 2 um on a regular pitch, one left out and one shorter as named."""
+def capacitors(name, columns, rows, missing, short, gap):
+    """MIM units of 2 um on a regular pitch, one left out and one shorter as named, and one
+    more `gap` right of row 0."""
     cell = Cell(name)
+    caps = []
     for row in range(rows):
         for column in range(columns):
             if (column, row) == missing:
@@ -114,10 +118,15 @@ def capacitors(name, columns, rows, missing, short):
             # shortened about its centre, so it stays on the grid
             if (column, row) == short:
                 cap = cap.grown(0, -250)
-            cell.paint("m3", cap.grown(CAP_M3))
-            cell.paint("mimcap", cap)
-            contact = cell.paint("mimcc", cap.grown(-200))
-            cell.paint("m4", contact.grown(100))
+            caps.append(cap)
+    if gap is not None:
+        x = (columns - 1) * CAP_PITCH + CAP_UNIT + gap
+        caps.append(Rect(x, 0, x + CAP_UNIT, CAP_UNIT))
+    for cap in caps:
+        cell.paint("m3", cap.grown(CAP_M3))
+        cell.paint("mimcap", cap)
+        contact = cell.paint("mimcc", cap.grown(-200))
+        cell.paint("m4", contact.grown(100))
     return cell
 
 
@@ -251,22 +260,36 @@ def test_one_device_needs_no_dummies(built, tmp_path):
         assert f"row at (0.000, 0.000) um has no dummy gate at its {end} end" in out, out
 
 
-@pytest.mark.parametrize("name, words", [
-    ("caps", "intent caps: pass"),
-    ("caps_missing", "dummy units: no unit at column 3, row 0 ((11.800, 1.000) um)"),
+@pytest.mark.parametrize("name, words, count", [
+    ("caps", "intent caps: pass", 0),
+    ("caps_missing", "dummy units: no unit at column 3, row 0 ((11.800, 1.000) um)", 1),
     ("caps_short", "dummy units: unit at (1.000, 4.600) um is 2.000 x 1.500 um, "
-                   "not 2.000 x 2.000 um"),
-    ("caps_square", "dummy units: the array of 2 x 2 units has no ring of dummies"),
-    ("caps_one", "intent caps_one: pass"),
-    ("nfet_ptap", "intent nfet_ptap: pass"),
+                   "not 2.000 x 2.000 um", 1),
+    ("caps_square", "dummy units: the array of 2 x 2 units has no ring of dummies", 1),
+    ("caps_one", "intent caps_one: pass", 0),
+    ("caps_and_lone", "intent caps_and_lone: pass", 0),
+    ("caps_and_near", "dummy units: no unit at column 4, row 1 ((18.800, 4.600) um)", 2),
+    ("nfet_ptap", "intent nfet_ptap: pass", 0),
 ])
-def test_dummy_units(built, name, words):
+def test_dummy_units(built, name, words, count):
     code, out = intent(built / f"{name}.gds")
     assert words in out, out
-    if "pass" in words:
+    if count == 0:
         assert code == 0, out
     else:
-        assert code == 1 and f"intent {name}: FAIL (1)" in out, out
+        assert code == 1 and f"intent {name}: FAIL ({count})" in out, out
+
+
+@pytest.mark.parametrize("name, note", [
+    ("caps_one", "intent caps_one: dummy units: note: a lone unit of 2.000 x 2.000 um at "
+                 "(1.000, 1.000) um is no array"),
+    ("caps_and_lone", "intent caps_and_lone: dummy units: note: a lone unit of 2.000 x 2.000 um "
+                      "at (18.805, 1.000) um is no array"),
+])
+def test_a_lone_unit_is_named_not_passed_over(built, name, note):
+    code, out = intent(built / f"{name}.gds")
+    assert code == 0 and note in out, out
+    assert out.count("note:") == 1, out
 
 
 def test_unreadable_files_are_errors(built, tmp_path):
