@@ -17,3 +17,11 @@ def mim_fF(side_um):
     """A square cap_mim_m3_1 by the model's area figure and width bias."""
     grown = side_um + cap_parameter("sw_cap_mim_dw") * 1e6
     return cap_parameter("sw_cap_mim_ca") * grown ** 2 * 1e15
+
+
+def spiceinit(folder):
+    """The kit's ngspice start-up file in `folder`, as the kit asks: ngbehavior=hsa reads W and
+    nf as BSIM does, and signoff's runs use it too."""
+    text = (COMBINED / "spinit").read_text()
+    assert "ngbehavior=hsa" in text, "the kit's spinit no longer sets ngbehavior=hsa"
+    (Path(folder) / ".spiceinit").write_text(text)

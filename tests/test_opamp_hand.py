@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kit import COMBINED, mim_fF
+from kit import COMBINED, mim_fF, spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 CC_UM = 25.5                       # the Miller capacitor's side in xschem/opamp.sch
@@ -36,6 +36,7 @@ def operating_point(tmp_path):
     deck = tmp_path / "op.sp"
     deck.write_text(OP_DECK.format(lib=COMBINED / "sky130.lib.spice",
                                    netlist=ROOT / "build/spice/opamp.spice"))
+    spiceinit(tmp_path)
     p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                        timeout=300, cwd=tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
