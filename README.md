@@ -16,9 +16,10 @@ signed off as the op-amp's pfet pair and a comparator-sized nfet pair; datasheet
 (`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror; datasheet in `doc/mirror.md`) its
 ratio, output-resistance and mismatch rows. The binary unit-capacitor array (`caparray`, the
 block's 4-bit array of 18 um MIM units and a 6-bit one; datasheet in `doc/caparray.md`) meets
-its ratio rows. The accumulator's two-stage op-amp (`xschem/opamp.sch`, datasheet in
-`doc/opamp.md`) meets its rows on the schematic at every corner; its layout is still to come. Everything not yet built or not yet met is listed,
-with its reason, in `signoff/pending`.
+its ratio rows. The accumulator's two-stage op-amp (`xschem/opamp.sch`, laid out by
+`nicecap/blocks/opamp.py`, datasheet in `doc/opamp.md`) passes DRC, LVS and extraction and meets
+its rows on the extracted netlist at every corner and over the samples. Everything not yet built
+or not yet met is listed, with its reason, in `signoff/pending`.
 
 ## The commands
 
@@ -28,8 +29,8 @@ with its reason, in `signoff/pending`.
     make check-intent   # builds the signed-off cells, then checks that every gate is
                         # inside a closed tap ring of its type, that every row of
                         # matched devices ends in a dummy gate at both ends, and that
-                        # every MIM array has a full ring of equal dummy units
-                        # (nicecap/intent.py)
+                        # every MIM array has a full ring of equal dummy units; a lone
+                        # MIM unit is named in a note (nicecap/intent.py)
 
 `make build` (with `-j`) builds only: `build/mag/CELL.mag` from Python through Magic, and
 `build/spice/CELL.spice` from `xschem/CELL.sch` through xschem. When xschem fails, make
@@ -58,7 +59,9 @@ the Tcl that drew it (`build/mag/NAME.tcl`). A bad parameter (a width under the 
 fingers of zero or less, a value that is not a number or not on the 5 nm grid, an unknown
 name) is refused with a message naming it, and nothing is written.
 `python -m nicecap sch xschem/tgate_io.sch` draws the instance that an instance schematic
-places, with the sizes written on its symbol.
+places, with the sizes written on its symbol. A block schematic (`xschem/opamp.sch`) draws its
+block from `nicecap/blocks/`, which reads every device's size from the schematic and refuses a
+schematic it cannot draw, naming the device.
 
 From Python:
 
@@ -79,7 +82,8 @@ From Python:
 
     nicecap/      geometry (integer nm, 5 nm grid), rules (the kit's numbers with their rule
                   names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
-                  vias), primitives/ (one module each), wirecheck (guard-ring stand-in check),
+                  vias), primitives/ (one module each), blocks/ (the op-amp, placed and routed
+                  from primitives and MOS rows), wirecheck (guard-ring stand-in check),
                   intent (layout rules on the GDS in KLayout: every gate in a closed tap ring,
                   dummy gates at both ends of a row of matched devices, a full ring of
                   dummy units around a MIM array)
