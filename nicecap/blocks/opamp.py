@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from ..geometry import Cell, Rect, bbox
+from ..geometry import Cell, Rect
 from ..mos import draw_row
 from ..primitives import BY_SYMBOL, diffpair, mirror
 from ..primitives.caparray import CONTACT_INSET, TOP_SURROUND, draw_unit
@@ -164,15 +164,10 @@ def tie_dummies(cell, row_, line, rail_ends):
             cell.paint("m1", Rect(pad.x0, pad.y1, pad.x1, row_.diff.y0))
 
 
-def label_at(cell, net, layer, r):
-    cell.label(net, layer, r)
-
-
 # DRAW
 
 def draw(name, schematic_path):
-    devices, pair_values, load_values = sizes(schematic_path)
-    d = devices
+    d, pair_values, load_values = sizes(schematic_path)
     cell = Cell(name)
     pair = diffpair.draw("pair", kind="pfet", **{k: v for k, v in pair_values.items()
                                                   if k != "kind"})
@@ -180,7 +175,8 @@ def draw(name, schematic_path):
                                                if k != "kind"})
 
     # the left channel's columns, bottom ring to top ring, left to right
-    left = {net: ROW_X + WIRE // 2 + i * PITCH for i, net in enumerate(("vbt", "vbp", "vr", "vcas"))}
+    left = {net: ROW_X + WIRE // 2 + i * PITCH
+            for i, net in enumerate(("vbt", "vbp", "vr", "vcas"))}
 
     # NFET RING
     # line B, left to right: MB2T, MB1 and MB2, MR2 and MR1, MZ, MN6
@@ -210,7 +206,8 @@ def draw(name, schematic_path):
 
     # vss: a rail on the ring below line B, sources down to it
     line = rail(cell, [mb2t, mb12, mr, mz, mn6], n_inner.x0, n_inner.x1, n_inner.y0,
-                [(mb2t, 1), (mb12, 1), (mr, 2)] + [(mn6, i) for i in range(0, d["MN6"]["nf"] + 1, 2)])
+                [(mb2t, 1), (mb12, 1), (mr, 2)]
+                + [(mn6, i) for i in range(0, d["MN6"]["nf"] + 1, 2)])
     for r, ends in ((mb2t, (False, True)), (mb12, (False, False)), (mr, (False, True)),
                     (mz, (False, False)), (mn6, (True, True))):
         tie_dummies(cell, r, line, ends)
@@ -427,14 +424,14 @@ def draw(name, schematic_path):
         cell.port(net, *ports[net])
 
     # inner nets by name
-    label_at(cell, "tail", "m2", tail_bus)
-    label_at(cell, "vbt", "m2", vbt_bus)
-    label_at(cell, "vbp", "m2", vbp_bus)
-    label_at(cell, "vcas", "m3", Rect(left["vcas"] - 200, gap_y - 200, left["vcas"] + 200,
-                                      gap_y + 200))
-    label_at(cell, "vr", "m2", t1_vr)
-    label_at(cell, "vrm", "m1", mr.sd_m1[1])
-    label_at(cell, "d1", "m2", d1_jog)
-    label_at(cell, "o1", "m2", o1_bus)
-    label_at(cell, "z", "m2", z_bus)
+    cell.label("tail", "m2", tail_bus)
+    cell.label("vbt", "m2", vbt_bus)
+    cell.label("vbp", "m2", vbp_bus)
+    cell.label("vcas", "m3", Rect(left["vcas"] - 200, gap_y - 200, left["vcas"] + 200,
+                                  gap_y + 200))
+    cell.label("vr", "m2", t1_vr)
+    cell.label("vrm", "m1", mr.sd_m1[1])
+    cell.label("d1", "m2", d1_jog)
+    cell.label("o1", "m2", o1_bus)
+    cell.label("z", "m2", z_bus)
     return cell

@@ -87,7 +87,8 @@ def kit_devices(path, found, drawn):
     for name, kind in drawn.items():
         symbol, attrs = found[name]
         if KIT_SYMBOLS[symbol] != kind:
-            raise ParamError(f"{path}: {name} is a {KIT_SYMBOLS[symbol]}, the layout draws a {kind}")
+            raise ParamError(f"{path}: {name} is a {KIT_SYMBOLS[symbol]}, the layout draws "
+                             f"a {kind}")
         multiplier = attrs.get("mult", attrs.get("MF", "1"))
         if multiplier != "1":
             raise ParamError(f"{path}: {name} has a multiplier of {multiplier}; the layout draws "
@@ -96,10 +97,10 @@ def kit_devices(path, found, drawn):
                   "l_nm": length(path, name, attrs, "L")}
         if kind != "mim":
             device["nf"] = whole(path, name, attrs, "nf")
-            finger = device["w_nm"] // device["nf"]
-            if finger * device["nf"] != device["w_nm"] or finger % 5:
-                raise ParamError(f"{path}: {name} W / nf = {device['w_nm'] / device['nf'] / 1000:g} "
-                                 f"um is off the 5 nm grid")
+            finger, nf = device["w_nm"] // device["nf"], device["nf"]
+            if finger * nf != device["w_nm"] or finger % 5:
+                raise ParamError(f"{path}: {name} W / nf = {device['w_nm'] / nf / 1000:g} um "
+                                 f"is off the 5 nm grid")
             device["finger_nm"] = finger
         out[name] = device
     return out
