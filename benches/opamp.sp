@@ -1,5 +1,6 @@
-opamp: gain, phase margin, tail margin, supply current and offset at vcm = 0.45 V; the loop
-+ of each switch configuration of the accumulator's cycle; settling of a 0.23 V step at beta 0.29
+opamp: gain, phase margin, tail margin, supply current and offset at vcm = 0.45 V
+* also the loop of each switch configuration of the accumulator's cycle, and settling of a
+* 0.23 V step at beta 0.29
 
 * SUPPLY AND BIAS
 * every op-amp has its own supply and 2 uA of bias, so each one's current is its own
@@ -124,6 +125,11 @@ Vdd11 vdd11 0 {vdd}
 Ib11 vdd11 ib11 2u
 X11 vdd11 0 ib11 cm s11 o11 opamp
 
+* MISMATCH RUNS
+* the rows judged over the samples read the operating point only, so a sample run stops
+* there; the AC and transient analyses run at the corners
+.csparam mismatch = {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 op
@@ -133,6 +139,7 @@ let offset = (v(o4) - 0.45) * 1e3
 echo "idd_uA = $&idd"
 echo "tail_margin_mV = $&margin"
 echo "offset_mV = $&offset"
+if mismatch = 0
 ac dec 40 10 1g
 let a1 = db(-v(f1) / v(n1)) + db(2)
 let a2 = db(-v(f2) / v(n2)) + db(2)
@@ -208,5 +215,6 @@ wrdata opamp_settle.txt v(o10) v(o11)
 echo "settle_rise_pct = $&rise"
 echo "settle_fall_pct = $&fall"
 echo "settle_err_pct = $&settle"
+end
 .endc
 .end

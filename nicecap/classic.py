@@ -150,21 +150,24 @@ def classic_deck(deck_text, model_lines, seed=None):
 
 
 def parse_log(text, rows):
-    """{figure: [values]} of the rows' figures in an ngspice log; errors raise."""
+    """{figure (lower case): [values]} of every figure in an ngspice log. An error line, or a
+    figure of `rows` that is missing or not a number, raises."""
     errors = [ln.strip() for ln in text.splitlines() if ERROR_RE.search(ln)]
     if errors:
         raise ClassicError("ngspice error: " + "; ".join(errors[:3]))
     found = {}
     for line in text.splitlines():
         m = FIGURE_RE.match(line)
-        if not m or m.group(1).lower() not in rows:
+        if not m:
             continue
         name, value = m.group(1).lower(), m.group(2)
         try:
             number = float(value)
         except ValueError:
-            raise ClassicError(f"figure {name}: {value!r} is not a number "
-                               f"(line {line.strip()!r})") from None
+            if name in rows:
+                raise ClassicError(f"figure {name}: {value!r} is not a number "
+                                   f"(line {line.strip()!r})") from None
+            continue
         found.setdefault(name, []).append(number)
     missing = sorted(set(rows) - set(found))
     if missing:
@@ -233,13 +236,16 @@ def plan(config, bench, runs_dir, out_dir, library, corners, samples):
         res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
         return with_rc(lines, res, cap, section)
 
+    # a corner run must print the corner rows' figures, a sample run the sample rows'
+    corner_rows = {f: r for f, r in rows.items() if "samples" not in r}
+    sample_rows = {f: r for f, r in rows.items() if "samples" in r}
     jobs = []
     for name in corners:
         corner = by_name[name]
         deck, cells = source(name)
         text = classic_deck(deck, models(corner, corner["process"]))
         jobs.append({"run": name, "folder": Path(out_dir) / name, "deck": text,
-                     "cells": cells, "rows": rows})
+                     "cells": cells, "rows": corner_rows})
     if samples:
         deck, cells = source(typical["name"])
         lines = models(typical, typical["process"] + "_mm")
@@ -247,7 +253,7 @@ def plan(config, bench, runs_dir, out_dir, library, corners, samples):
             run = f"{typical['process']}_mm_sample_{k}"
             jobs.append({"run": run, "folder": Path(out_dir) / run,
                          "deck": classic_deck(deck, lines, seed=k), "cells": cells,
-                         "rows": rows})
+                         "rows": sample_rows})
     return rows, jobs
 
 

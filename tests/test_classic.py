@@ -117,6 +117,16 @@ def test_figure_not_printed_fails(project, capsys):
     assert "did not print corner_code" in capsys.readouterr().err
 
 
+def test_each_run_needs_only_its_own_rows_figures(project):
+    # a corner run need not print the sample row's figure, nor a sample run the corner row's
+    deck = project / "runs" / "tt" / "run.sp"
+    text = deck.read_text()
+    deck.write_text(text.replace('echo "r_mc_ohm = $&r"\n', ""))
+    assert run("--corners", "tt") == 0
+    deck.write_text(text.replace('echo "corner_code = $&code"\n', ""))
+    assert run("--corners", "none", "--samples", "2") == 0
+
+
 def test_garbled_figure_fails(project, capsys):
     deck = project / "runs" / "tt" / "run.sp"
     deck.write_text(deck.read_text().replace('echo "corner_code = $&code"',
@@ -154,6 +164,8 @@ def test_log_parsing():
             "a_ohm               =  5.108288e+03 at=  5.800000e-01\n"
             "b_dB = 3\nb_db = 4\nother = x\n")
     assert classic.parse_log(text, rows) == {"a_ohm": [5108.288], "b_db": [3.0, 4.0]}
+    # a figure that no row reads is kept when it is a number and passed over when not
+    assert classic.parse_log(text + "extra = 2\n", rows)["extra"] == [2.0]
     with pytest.raises(classic.ClassicError, match="ngspice error"):
         classic.parse_log(text + "Error: measure  x  when(WHEN) : out of interval\n", rows)
     with pytest.raises(classic.ClassicError, match="ngspice error"):
