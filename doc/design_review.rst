@@ -111,9 +111,11 @@ narrow case, and low where nothing in the design changes.
      - vcm = 0.45 V; pair L of 0.25 um or more; split common modes as the fallback.
      - Row opamp_tail at every corner; row opamp_gain_edges; the op-amp's corner
        crossings (``benches/opamp.sp``, ``signoff/crossings/opamp.toml``).
-     - met on the schematic: with the pair's body on its tail the tail keeps 67 mV at
-       ss_cold, and the gain at 0.15 V and 0.75 V is 63.8 dB or more at the five corners
-       and the four crossings; the layout not built yet
+     - met on the extracted layout (``signoff run signoff/opamp.toml``, commit 3d85371):
+       with the pair's body on its tail the tail keeps 67.2 mV at ss_cold, and the gain at
+       0.15 V and 0.75 V is 63.8 dB or more at the five corners and the four crossings
+       (crossings on commit 6681bda); under the classic library the tail keeps only 51.4 mV
+       at ss_cold (R30)
    * - R10
      - A 10/20 um transmission gate at mid-rail is 195 kohm at ss -40 °C, and an
        nfet alone is off there.
@@ -194,7 +196,8 @@ narrow case, and low where nothing in the design changes.
      - op-amp met on the schematic: the smallest margin over the configurations is
        67.7 deg; a first sizing with a larger nulling resistor was unstable in the light
        loads of the autozero and gap configurations (-25 deg at ss_cold), which the bench
-       now covers; the layout and the block not built yet
+       now covers; on the extracted layout the least is 67.2 deg at ff_hot, 70.2 deg under
+       the classic library (commit 3d85371); the block not built yet
    * - R18
      - A StrongARM's kickback of 17 to 23 fC moves the trip point by 26 mV or more
        when one input sits on a stiff source.
@@ -224,7 +227,7 @@ narrow case, and low where nothing in the design changes.
      - The classic-library runner (``nicecap/classic.py``, ``tests/test_classic.py``)
        and the two-library tables of the datasheets.
      - runner in place; the primitive datasheets carry both tables (runs on commit
-       1cae928); the op-amp's and the block's not built yet
+       1cae928) and the op-amp's datasheet too (commit 3d85371); the block's not built yet
    * - R21
      - The pending row asked the g = 1 sine to take \|w\| past 0.25 V, which a 0.9 U_lim
        sine reaches only with a period of about 100 cycles at tau = 7.
@@ -251,7 +254,11 @@ narrow case, and low where nothing in the design changes.
      - Positions derived from halves are snapped to the grid; every refusal names
        its parameter.
      - The three sizes as cases in the array's tests.
-     - open: repair comes with the op-amp's layout step
+     - fixed: the dummies' via3 and the top-plate bridges sit on the grid below the centre;
+       the three sizes build, and each passed signoff's drc and lvs in a configuration
+       outside the project (4-bit arrays, one run each); ``tests/test_caparray.py`` draws
+       them and ``tests/test_refusals.py`` drives every parameter past its limit and checks
+       that the message names it
    * - R24
      - The intent rules see connectivity up to metal3 only and pass a floating
        dummy gate; an n-tap ring around an nfet row silently makes it a pfet;
@@ -261,7 +268,13 @@ narrow case, and low where nothing in the design changes.
      - A ring of the wrong kind is refused; labels are quoted; Magic's errors are
        matched by their own form; the rule script's limits are listed.
      - One case each.
-     - open: repair comes with the op-amp's layout step
+     - fixed but for two limits: a ring of the wrong kind is refused
+       (``tests/test_ring_kind.py``); labels go into the Tcl as one quoted word, and a label
+       that Magic itself refuses (a space, a slash, a control character) is refused before
+       Magic runs, so the case of a label with a space cannot reach a layout; Magic's
+       refusals are matched by the forms that Magic 8.3 prints (``tests/test_magic_build.py``,
+       with a harmless "not found" line); the floating dummy gate and connectivity above
+       metal3 stay open and are listed in ``doc/intent.md``
    * - R25
      - At the start of phi2 the charge that A's bottom plates and the discharged F
        dump kicks the output before the loop acts: -0.362 V on the overload row's
@@ -297,7 +310,10 @@ narrow case, and low where nothing in the design changes.
        vectors; the cost per cycle measured on the extracted netlist.
      - The block's transfer bench for 10 cycles at tt, projected; CI prints each
        run's time.
-     - not built yet
+     - the op-amp's sign-off on its extracted netlist cost about 101 CPU-min (each finger
+       is an instance in twelve op-amps); its sample runs now stop after the operating
+       point that the sample row reads, about 20 CPU-min (commit 3d85371); the block not
+       built yet
    * - R29
      - A unit as laid out carries 28.6 fF (4.3 %) of wiring; a bare F would put A/F
        4.2 % high and 4 % of FS on the g steps.
@@ -322,7 +338,9 @@ narrow case, and low where nothing in the design changes.
      - primitives met under both (commit 1cae928): tgate_ron 4586 ohm classic
        (2839 signoff), diffpair_offset_mc 1.261 mV (1.278), diffpair_n_offset_mc
        1.569 mV (0.732), caparray_ratio_mc 0.128 % (0.0185 %), mirror rows 0.69 and
-       0.62 % (0.62 and 0.66 %); the op-amp's rows come with its layout step
+       0.62 % (0.62 and 0.66 %); the op-amp's rows hold under both on its extracted
+       netlist (commit 3d85371), thinly under the classic library: opamp_tail 51.4 mV at
+       ss_cold, opamp_idd 59.0 uA at ff_hot, opamp_offset_mc 4.24 mV
    * - C1
      - A transfer input cut to fit CI holds overload too briefly to reach the
        margin, and a fast g = 1 sine moves w too little for track_g1 to see a

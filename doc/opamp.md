@@ -113,12 +113,13 @@ as a lone unit, to which the array rule does not apply.
 
 ## Figures
 
-`signoff run signoff/opamp.toml` on commit 6681bda, 2026-12-21, signs the op-amp off
+`signoff run signoff/opamp.toml` on commit 3d85371, 2026-12-21, signs the op-amp off
 (`SIGNOFF PASS`): DRC (KLayout and Magic), LVS, extraction, and every row on the extracted
 netlist (`build/signoff/opamp/netlists/opamp.spice`) at the five corners and over 40 samples,
-reltol 1e-4 and trtol 1. The schematic's figures beside them come from
-`signoff sim signoff/opamp.toml opamp --schematic --samples 0` with the same bench on the same
-commit.
+reltol 1e-4 and trtol 1. The same command on commit 6681bda, before the bench's sample runs
+were cut to the operating point, gave the same figures. The schematic's figures beside them
+come from `signoff sim signoff/opamp.toml opamp --schematic --samples 0` with the same bench
+on commit 6681bda.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -188,18 +189,25 @@ that the bench writes in each corner's run folder, here those of the extracted r
 
 ## Run time
 
-| run | netlist | runs | wall | CPU |
+| run | netlist | runs | wall | CPU a run |
 |---|---|---|---|---|
-| `signoff run signoff/opamp.toml` (commit 6681bda) | extracted | 45 | 1028 s | 6062 s user, about 135 s a run |
-| `signoff sim signoff/crossings/opamp.toml opamp --samples 0` | extracted | 9 | 239 s | 1049 s user, about 117 s a run |
-| `signoff sim signoff/opamp.toml opamp --schematic --samples 0` | schematic | 5 | 14 s | 54 s user, about 11 s a run |
+| `signoff run signoff/opamp.toml` (commit 3d85371) | extracted | 5 corners, 40 samples | 293 s for spec, 4 min 53 s in all | about 117 s a corner, 16 s a sample |
+| `signoff run signoff/opamp.toml` (commit 6681bda) | extracted | 5 corners, 40 samples | 1028 s | 6062 s user in all, about 135 s a run |
+| `signoff sim signoff/crossings/opamp.toml opamp --samples 0` (commit 6681bda) | extracted | 9 | 239 s | about 117 s a run |
+| `signoff sim signoff/opamp.toml opamp --schematic --samples 0` | schematic | 5 | 14 s | about 11 s a run |
 
-The times are `/usr/bin/time` around each command on the shared 8-core machine. One
-extracted run at ss_cold, timed in ngspice outside signoff with the kit's start-up file, took
-117 s of CPU: 13 s for the operating point, 14 s for the AC sweeps and 88 s for the transient.
-The extracted netlist costs about 11 times the schematic, because each of its 114 transistors
-is one instance in each of the bench's twelve op-amps, where the schematic has 23 (a
-multi-finger device is one instance), and the transient carries all twelve.
+The times are on the shared 8-core machine, with other runs beside them. One extracted run
+at ss_cold, timed in ngspice outside signoff with the kit's start-up file, took 117 s of CPU:
+13 s for the operating point, 14 s for the AC sweeps and 88 s for the transient. One sample
+run (tt_sample_7 of the run on 3d85371, rerun by hand) took 15.9 s. The extracted netlist
+costs about 11 times the schematic, because each of its 114 transistors is one instance in
+each of the bench's twelve op-amps, where the schematic has 23 (a multi-finger device is one
+instance), and the transient carries all twelve.
+
+The sample row reads the operating point only, so a sample run stops after it: the deck
+reads the kit's mismatch switch through `.csparam` and runs the AC sweeps and the transient
+only where it is off. This took the op-amp's sign-off from about 101 to about 20 CPU-min
+without changing any row's stimulus or the number of samples.
 
 ## The bench
 
@@ -210,7 +218,8 @@ bias, and prints every figure of the op-amp's rows:
   0.75 V; a series source at the inverting input gives the loop gain, twice of which is
   the open-loop gain;
 - a follower with 10 pF and a series source gives the phase margin at beta = 1;
-- a follower at 0.45 V gives the signed offset of each sample;
+- a follower at 0.45 V gives the signed offset of each sample (a sample run stops after the
+  operating point);
 - five loops of the accumulator's cycle, each broken by a series source between the
   summing node and the inverting input, with the capacitors of an 18 um unit with its
   wiring (0.69 pF):
@@ -257,6 +266,51 @@ ss_cold):
 | DC gain, gm1 r1 gm6 r2 | 76.2 dB | 76.2 dB | within 6 dB |
 | time to 0.1 %, ln 1000 / (beta 2 pi fu) | 391 ns | 340 ns | 0.6 to 1.6 |
 
+## Under the classic library
+
+`python -m nicecap.classic signoff/opamp.toml opamp --samples 40` on commit 3d85371,
+2026-12-21, reran the decks of the signoff run above (extracted netlist) with the kit's
+sky130.lib.spice in place of signoff's combined models: tt, ss and ff with the R and C corner
+of each, and tt_mm with seeds 1 to 40. Every row holds under both model sets.
+
+| row | limit | models | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| opamp_gain (dB) | at least 70 | classic | 76.0 | 77.8 | 75.8 | 76.4 | 74.1 |
+| | | combined | 76.2 | 77.8 | 75.8 | 76.7 | 74.8 |
+| opamp_gain_edges (dB) | at least 60 | classic | 66.5 | 69.7 | 64.7 | 68.4 | 63.2 |
+| | | combined | 66.5 | 69.7 | 64.7 | 68.7 | 63.8 |
+| opamp_pm (deg) | at least 60 | classic | 68.4 | 80.2 | 69.8 | 67.3 | 65.0 |
+| | | combined | 67.9 | 79.5 | 70.1 | 65.2 | 62.0 |
+| opamp_pm_cycle (deg) | at least 45 | classic | 73.6 | 78.5 | 75.0 | 72.8 | 70.2 |
+| | | combined | 73.1 | 85.2 | 75.1 | 70.7 | 67.2 |
+| opamp_settle (%) | at most 0.1 | classic | 0.0084 | 0.0401 | 0.0377 | 0.0003 | 0.0034 |
+| | | combined | 0.0076 | 0.0285 | 0.0494 | 0.0001 | 0.0016 |
+| opamp_tail (mV) | at least 50 | classic | 222 | 51.4 | 294 | 118 | 374 |
+| | | combined | 222 | 67.2 | 312 | 108 | 356 |
+| opamp_idd (uA) | at most 60 | classic | 57.5 | 55.2 | 57.7 | 56.8 | 59.0 |
+| | | combined | 57.4 | 55.5 | 57.9 | 56.5 | 58.6 |
+
+| 40 samples at tt | limit | models | sigma | mean | range |
+|---|---|---|---|---|---|
+| opamp_offset_mc, signed offset (mV) | sigma at most 5 | classic | 4.24 | -0.49 | -9.38 to 7.44 |
+| | | combined | 2.64 | 0.21 | -5.77 to 5.50 |
+
+Three margins are thin under the classic library, and each is thinner there than under
+signoff's models:
+
+- opamp_tail at ss_cold, 51.4 mV against 50 mV, 16 mV less than under signoff's models. The
+  classic ss corner is slower when cold; which of the pair's Vgs and MT's vdsat moves it was
+  not measured.
+- opamp_idd at ff_hot, 59.0 uA against 60 uA.
+- opamp_offset_mc, 4.24 mV against 5 mV: the classic library draws about 1.6 times the
+  pair's mismatch. A 40-sample estimate spreads about 11 %, so these fixed seeds pass with
+  about 1.6 standard errors to spare.
+
+A resize of the pair and the tail would buy margin on the first and last at the cost of the
+supply row, which has 1 uA left; the op-amp is kept as it is, and the block's own rows
+(supply, settling) will show whether it must change. A classic run costs about 72 s a corner
+and 13 to 16 s a sample.
+
 ## Corner crossings
 
 `signoff sim signoff/crossings/opamp.toml opamp --samples 0` (2026-12-21, outside CI, on the
@@ -300,5 +354,3 @@ sizes before the schematic was drawn:
   step needs; noise.
 - Wire resistance: the extraction is capacitance only (signoff's default), so the tail's and
   the supplies' IR drops are not in any figure.
-- The rows under the users' library, sky130.lib.spice, on the extracted netlist. On the
-  schematic its tail margin at ss_cold was 51.4 mV (design review, R30).
