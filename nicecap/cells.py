@@ -4,13 +4,29 @@ from pathlib import Path
 
 
 def cells(folder="signoff"):
-    """(cells with a layout, cells with a schematic only) of every configuration in folder."""
+    """(cells with a layout, cells with a schematic only) of every configuration in folder.
+
+    A configuration's cells are [library] cells and the names of its [[cell]] entries; a
+    [[cell]] entry's own layout takes the place of [library] layout, and a layout of ""
+    means the cell has none."""
     drawn, schematic_only = [], []
     configs = sorted(p for p in Path(folder).glob("*.toml") if not p.name.endswith(".limits.toml"))
     for path in configs:
-        library = tomllib.loads(path.read_text()).get("library", {})
-        names = library.get("cells", [])
-        (schematic_only if library.get("layout", None) == "" else drawn).extend(names)
+        config = tomllib.loads(path.read_text())
+        library = config.get("library", {})
+        names = list(library.get("cells", []))
+        own = {}
+        for entry in config.get("cell", []):
+            if "name" not in entry:
+                raise ValueError(f"{path}: a [[cell]] entry has no name")
+            if entry["name"] in own:
+                raise ValueError(f"{path}: two [[cell]] entries name {entry['name']}")
+            own[entry["name"]] = entry
+            if entry["name"] not in names:
+                names.append(entry["name"])
+        for name in names:
+            layout = own.get(name, {}).get("layout", library.get("layout", None))
+            (schematic_only if layout == "" else drawn).append(name)
     return drawn, schematic_only
 
 

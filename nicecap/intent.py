@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .blocks.gates import CELLS as LOGIC_CELLS
 from .geometry import GRID_NM
 
 # GDS layer and datatype, as Magic writes them for sky130A
@@ -244,6 +245,10 @@ def array_units(units, dbu):
 
 
 RULES = {"guard ring": guard_ring, "dummy gates": dummy_gates, "dummy units": dummy_units}
+# The logic gates, by their exact cell names, are tapped by a strip under each rail instead of
+# rings, so the ring rule leaves them out, with a note each. The kit's latch-up rules (Magic's
+# LU.2 and LU.3 in signoff's DRC) hold their taps.
+ANALOG_ONLY = {"guard ring": "a logic cell, tapped by its strips under the rails"}
 
 
 def check(path):
@@ -252,6 +257,9 @@ def check(path):
     cell, dbu, layers = load(path)
     lines, notes = [], []
     for rule, function in RULES.items():
+        if cell in LOGIC_CELLS and rule in ANALOG_ONLY:
+            notes.append(f"intent {cell}: {rule}: {NOTE}not applied to {ANALOG_ONLY[rule]}")
+            continue
         for message in function(layers, dbu):
             line = f"intent {cell}: {rule}: {message}"
             (notes if message.startswith(NOTE) else lines).append(line)

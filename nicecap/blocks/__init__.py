@@ -1,3 +1,3 @@
-from . import opamp
+from . import gates, opamp
 
-BY_NAME = {m.NAME: m for m in (opamp,)}
+BY_NAME = {opamp.NAME: opamp, **gates.CELLS}
