@@ -5,7 +5,8 @@ XSCHEM_FLAGS := -n -s -q -x -r --rcfile xschem/xschemrc \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signed-off cells, one schematic each; some have no layout yet
+# signed-off cells, one schematic each, from [library] cells and [[cell]] entries;
+# some have no layout yet
 CELLS := $(shell $(PYTHON) -m nicecap.cells layout)
 SCHEMATICS := $(shell $(PYTHON) -m nicecap.cells schematic)
 MAGS := $(CELLS:%=build/mag/%.mag)
@@ -53,7 +54,8 @@ signoff: build
 	  echo "signoff run $$c: $$(( $$(date +%s) - t0 )) s wall"; \
 	done; exit $$rc
 
-# every gate in a closed tap ring of its type, on the GDS that Magic wrote
+# every gate in a closed tap ring of its type, on the GDS that Magic wrote; the logic
+# cells named in nicecap/blocks/gates.py have tap strips instead, and get a note
 check-intent: $(GDSES)
 	$(PYTHON_EXE) -m nicecap.intent $(GDSES)
 

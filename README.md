@@ -19,8 +19,11 @@ unit-capacitor array (`caparray`, the block's 4-bit array of 22 um MIM units and
 of 18 um; datasheet in `doc/caparray.md`) meets its ratio rows. The accumulator's two-stage
 op-amp (`xschem/opamp.sch`, laid out by `nicecap/blocks/opamp.py`, datasheet in
 `doc/opamp.md`) passes DRC, LVS and extraction and meets its rows on the extracted netlist at
-every corner and over the samples. Everything not yet built or not yet met is listed, with
-its reason, in `signoff/pending`.
+every corner and over the samples. The control logic's own gates (`inv1`, `inv4`, `nand2`,
+`nor2` and the reset flip-flop `dffr`, drawn by `nicecap/blocks/gates.py` from their schematics
+on one cell height so that they abut; datasheet in `doc/gates.md`) pass DRC, LVS and
+extraction as cells of `signoff/cacc.toml` and their truth-table bench at every corner.
+Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 Two model sets: signoff simulates with the kit's combined models, and the users named the
 kit's classic ngspice library, `sky130.lib.spice`, for their rows. Every row must hold under
@@ -36,7 +39,8 @@ row missed under the classic library stands in `signoff/pending` as `classic:CON
                         # inside a closed tap ring of its type, that every row of
                         # matched devices ends in a dummy gate at both ends, and that
                         # every MIM array has a full ring of equal dummy units; a lone
-                        # MIM unit is named in a note (nicecap/intent.py)
+                        # MIM unit is named in a note, and so is each logic gate, which
+                        # the ring rule leaves out (nicecap/intent.py, doc/intent.md)
 
 Outside CI, after `signoff run` (or `signoff sim`) has assembled a bench's decks:
 
@@ -76,8 +80,8 @@ the Tcl that drew it (`build/mag/NAME.tcl`). A bad parameter (a width under the 
 fingers of zero or less, a value that is not a number or not on the 5 nm grid, an unknown
 name) is refused with a message naming it, and nothing is written.
 `python -m nicecap sch xschem/tgate_io.sch` draws the instance that an instance schematic
-places, with the sizes written on its symbol. A block schematic (`xschem/opamp.sch`) draws its
-block from `nicecap/blocks/`, which reads every device's size from the schematic and refuses a
+places, with the sizes written on its symbol. A block schematic (`xschem/opamp.sch`, or a gate's,
+such as `xschem/dffr.sch`) draws its block from `nicecap/blocks/`, which reads every device's size from the schematic and refuses a
 schematic it cannot draw, naming the device.
 
 From Python:
@@ -100,7 +104,8 @@ From Python:
     nicecap/      geometry (integer nm, 5 nm grid), rules (the kit's numbers with their rule
                   names), magic (Tcl writer and batch run), mos (MOS rows), route (straps and
                   vias), primitives/ (one module each), blocks/ (the op-amp, placed and routed
-                  from primitives and MOS rows), wirecheck (guard-ring stand-in check),
+                  from primitives and MOS rows; the logic gates, MOS rows on a common frame
+                  with a small channel router), wirecheck (guard-ring stand-in check),
                   intent (layout rules on the GDS in KLayout: every gate in a closed tap ring,
                   dummy gates at both ends of a row of matched devices, a full ring of
                   dummy units around a MIM array)

@@ -11,6 +11,26 @@ build on any. KLayout's Python (`klayout.db`) does the geometry.
 | dummy gates | every diffusion row that holds two or more matched devices ends in a dummy gate at both ends | |
 | dummy units | every array of MIM units is a full grid of units of one size, three or more rows and columns, so that its outer ring can be dummies | `dummy_missing` |
 
+## Scope
+
+The rules hold every cell that the script is given, with one exception. The logic gates
+(`inv1`, `inv4`, `nand2`, `nor2` and `dffr`, listed once as `CELLS` in
+`nicecap/blocks/gates.py`) are tapped by a p-tap strip under the vss rail and an n-tap strip
+under the vdd rail, as digital cells are, and carry no guard rings. The guard-ring rule is not
+applied to them. For each such cell the script prints a note line instead of a silent pass:
+
+    intent dffr: guard ring: note: not applied to a logic cell, tapped by its strips under the rails
+
+The exception is by exact cell name, so a copy of a gate under any other name, and every
+analog cell, is still held to the ring rule (`tests/test_gates.py`). The distance from each
+diffusion to its tap contact is held by the kit's latch-up rules LU.2 and LU.3 (under 15 um),
+and an n-well without an n-tap by nwell.4, all of which Magic checks in signoff's DRC of every
+cell. The dummy-gate and dummy-unit rules
+still apply to the logic cells. They pass, because every gate's devices have their own
+diffusion, apart from the fingers of one inverter, which are one device.
+
+## Devices
+
 A device is a gate with its source and drain nets, extracted flat from diffusion, poly and
 the stack from local interconnect up to metal3. A dummy is a device whose source and drain
 are one net. Devices with the same gate net and the same pair of source and drain nets are
