@@ -206,6 +206,16 @@ def test_too_many_nets_for_the_channel_are_named():
     assert len(routed(columns[:7] + columns[8:15])) == 7
 
 
+def test_metal2_lines_that_would_touch_are_refused(monkeypatch):
+    # a clearance past the 0.43 um between the strips of one column
+    columns = [column("c", ["a", "b"], ["vdd", "vdd"], gate="g"),
+               column("d", ["a", "b"], ["vdd", "vdd"], gate="h")]
+    assert routed(columns)
+    monkeypatch.setattr(gates, "M2_CLEAR", 435)
+    with pytest.raises(ParamError, match=r"a and b meet in metal2 at x = 0\.325 um"):
+        routed(columns)
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_routes_keep_their_order_and_room(name):
     gate = gates.CELLS[name]
