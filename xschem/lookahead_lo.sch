@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l33 lab=s}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l34 lab=bu3}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MTS
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1000 370 0 0 {name=l97 lab=r}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l98 lab=bf}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MTR
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
