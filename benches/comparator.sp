@@ -5,7 +5,8 @@ comparator: trip points of the comparators at V_hi and V_lo through their look-a
 * network samples u and w and the comparator makes its two decisions, against +V and -V.
 * After each cycle w moves against the decision that the segment reads by 16 mV / 2^k in the
 * k-th cycle of the segment, so at the segment's end w lies within 31 uV of the trip point.
-* A sample run needs the first segment only, so it stops there.
+* A sample run needs the first segment only, so it stops there. A corner run ends with two
+* cycles at 5 mV of w^ past each level, for the decision time, the current and the kickback.
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -37,15 +38,17 @@ Bst st 0 v = v(st1) + v(st2)
 Vhold hold 0 pulse(0 1 202n 0.5n 0.5n 3n 300n)
 * search moves: 1 during 260 to 266 ns, 16 mV / 2^k in the k-th cycle of a segment
 Vupd upd 0 pulse(0 1 260n 0.5n 0.5n 5.5n 300n)
-Bstep step 0 v = v(upd) * 0.016 * pow(0.5, floor((time - 3u * floor(time / 3u)) / 300n))
+Bstep step 0 v = v(upd) * (time < 36u) * 0.016 * pow(0.5, floor((time - 3u * floor(time / 3u)) / 300n))
 * each segment starts its search from zero, 285 to 294 ns before it
 Vclr clr 0 pulse(0 1 2.985u 0.5n 0.5n 8n 3u)
 
 * SEGMENTS
 * segment m (0 to 11) runs from 3 m us; its sign, (g, u) and nominal trip change at
 * 3 m us - 15 ns, after the last move of the segment before. Segments m and m + 6 share
-* (g, u) with opposite signs.
-Bseg seg 0 v = min(11, floor((time + 15n) / 3u))
+* (g, u) with opposite signs. From 36 us the (g, u) of segment 0 stays, with w 5 mV of w^
+* above the trip's nominal and no search.
+Bseg seg 0 v = time > 35.985u ? 0 : min(11, floor((time + 15n) / 3u))
+Bpast past 0 v = time > 35.985u ? 0.005 * 7 / 6 : 0
 Bpos pos 0 v = v(seg) < 5.5 ? 1 : -1
 Bsix six 0 v = v(seg) < 5.5 ? v(seg) : v(seg) - 6
 * g of each segment as the bits it selects
@@ -83,7 +86,7 @@ Bwlo wlo 0 v = (v(pos) * 0.3 * 5 / 14 + 8 / 7 * v(gain) * v(ulo)) * 7 / 6
 * the segment reads (the first in + segments, the second in - segments) says w^ is above its
 * level, and up when it says below
 * hi
-Ew_h w_h 0 vol = 'v(vcm) + v(whi) + v(vd_h)'
+Ew_h w_h 0 vol = 'v(vcm) + v(whi) + v(vd_h) + v(past)'
 Ein_h vin_h 0 vol = 'v(vcm) - v(uhi)'
 Xn_h s_h r_h w_h vin_h vcm vrefp vrefn pts ptr pw zw su0 su1 su2 su3 zu0 zu1 zu2 zu3 rz rn rp vdd 0 lookahead_hi
 Xc_h r_h s_h st rst q_h qb_h vdd 0 comparator
@@ -95,7 +98,7 @@ Cd_h vd_h 0 1p
 Sc_h vd_h 0 clr 0 sample
 Bd_h 0 vd_h i = (v(up_h) > 0.5 ? -1 : 1) * v(step) * 1p / 6n
 * lo
-Ew_l w_l 0 vol = 'v(vcm) + v(wlo) + v(vd_l)'
+Ew_l w_l 0 vol = 'v(vcm) + v(wlo) + v(vd_l) + v(past)'
 Ein_l vin_l 0 vol = 'v(vcm) - v(ulo)'
 Xn_l s_l r_l w_l vin_l vcm vrefp vrefn pts ptr pw zw su0 su1 su2 su3 zu0 zu1 zu2 zu3 rz rn rp vdd 0 lookahead_lo
 Xc_l r_l s_l st rst q_l qb_l vdd 0 comparator
@@ -117,7 +120,7 @@ set num_threads=1
 * a search's error in w^ is a = 6/7 times its last w move; the trip errors are the largest
 * |error| over the twelve segments, the offsets the signed error of the first
 if mismatch = 0
-  tran 1n 35.99u
+  tran 1n 36.6u
 else
   tran 1n 2.99u
 end
@@ -146,6 +149,22 @@ if mismatch = 0
   let trip_err_lo_mV = worst_lo
   echo "trip_err_hi_mV = $&trip_err_hi_mV"
   echo "trip_err_lo_mV = $&trip_err_lo_mV"
+  * second cycle past the levels: the first decision finds w^ above +V, so on rises
+  meas tran t_h when v(xc_h.on)=0.81 rise=1 from=36.485u
+  meas tran t_l when v(xc_l.on)=0.81 rise=1 from=36.485u
+  let decision_hi_ns = (t_h - 36.4851u) * 1e9
+  let decision_lo_ns = (t_l - 36.4851u) * 1e9
+  echo "decision_hi_ns = $&decision_hi_ns"
+  echo "decision_lo_ns = $&decision_lo_ns"
+  * both comparators' charge over that cycle, two decisions each, at a 1 MHz clock
+  meas tran q_cycle integ i(vdd) from=36.3u to=36.6u
+  let idd_uA = -q_cycle * 1e6 * 1e6
+  echo "idd_uA = $&idd_uA"
+  * the rise of node s at V_hi during the first decision, from just before it
+  meas tran s_before find v(s_h) at=36.485u
+  meas tran s_peak max v(s_h) from=36.485u to=36.5u
+  let kick_mV = (s_peak - s_before) * 1e3
+  echo "kick_mV = $&kick_mV"
 end
 .endc
 .end

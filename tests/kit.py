@@ -19,6 +19,14 @@ def mim_fF(side_um):
     return cap_parameter("sw_cap_mim_ca") * grown ** 2 * 1e15
 
 
+def vth_coefficient(device):
+    """The combined models' Vth matching coefficient of a device, such as pfet_01v8, in V um."""
+    text = (COMBINED / "continuous/models_global.spice").read_text()
+    m = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text)
+    assert m, f"no Vth matching coefficient for {device}"
+    return float(m.group(1))
+
+
 def spiceinit(folder):
     """The kit's ngspice start-up file in `folder`, as the kit asks: ngbehavior=hsa reads W and
     nf as BSIM does, and signoff's runs use it too."""

@@ -9,6 +9,7 @@ import pytest
 from nicecap.__main__ import instance_from_sch
 from nicecap.primitives import diffpair
 from nicecap.primitives.params import ParamError
+from kit import vth_coefficient
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous"
@@ -52,13 +53,6 @@ def test_smallest_pair_is_drawn():
     assert diffpair.draw("p", w_um="1.68", l_um="0.2", fingers="4").shapes
 
 
-def kit_coefficient(device):
-    text = (KIT / "models_global.spice").read_text()
-    m = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text)
-    assert m, f"no Vth matching coefficient for {device}"
-    return float(m.group(1))       # V um
-
-
 def nfet_scale(w_um, l_um):
     """The kit's nfet_01v8 scales its Vth draw, mismatch included, by a factor of W and L."""
     text = (KIT / "models_fet.spice").read_text()
@@ -81,7 +75,7 @@ def sigma_from_samples():
     return float(found["offset_mc_mv"]), float(found["nfet_offset_mc_mv"])
 
 
-def test_offset_sigma_against_the_kit_coefficient():
+def test_offset_sigma_against_the_vth_coefficient():
     """Needs `make build`. Each finger is its own device in the extracted netlist and draws
     its own Vth, so a side of total area W L has sigma(Vth) = A / sqrt(W L), and the
     offset sqrt(2) times that."""
@@ -91,8 +85,8 @@ def test_offset_sigma_against_the_kit_coefficient():
     n = {k: float(v) for k, v in instance_from_sch(ROOT / "xschem/diffpair_n.sch")[1].items()
          if k != "kind"}
     # the pfet's mismatch term is not scaled
-    hand_p = math.sqrt(2) * kit_coefficient("pfet_01v8") / math.sqrt(p["w_um"] * p["l_um"]) * 1e3
-    hand_n = (math.sqrt(2) * kit_coefficient("nfet_01v8") / math.sqrt(n["w_um"] * n["l_um"]) * 1e3
+    hand_p = math.sqrt(2) * vth_coefficient("pfet_01v8") / math.sqrt(p["w_um"] * p["l_um"]) * 1e3
+    hand_n = (math.sqrt(2) * vth_coefficient("nfet_01v8") / math.sqrt(n["w_um"] * n["l_um"]) * 1e3
               * nfet_scale(n["w_um"] / n["fingers"], n["l_um"]))
     assert 0.7 < pfet_mV / hand_p < 1.3, (pfet_mV, hand_p)
     assert 0.7 < nfet_mV / hand_n < 1.3, (nfet_mV, hand_n)
