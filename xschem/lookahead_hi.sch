@@ -11,7 +11,8 @@ and steps to vcm, which puts r at vrefn - k 0.2786 V for the first decision and 
 cf (15 units) stays on vcm through a switch that is always on, so both nodes hold 28 units. When a decision is made every bottom plate of both nodes is on
 vcm through 0.5 um of switch a unit, and every bottom node carries 1.13 um of switch junction a unit, so both nodes answer the
 comparator's kickback alike. The u bits stop sampling while the top is still held, so each carries a half-size dummy that pw
-turns on, which takes back the charge that its switch leaves. The tops reset to vrefn while pts (node s) and ptr (node r) are high.} -300 -900 0 0 0.3 0.3 {}
+turns on, which takes back the charge that its switch leaves. The tops reset to vrefn while pts (node s) and ptr (node r) are high.
+The 34 dummy units of the ring around the array (CD) are shorted on vss, as drawn.} -300 -900 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -700 0 1 {name=p1 lab=s}
 C {devices/iopin.sym} -200 -670 0 1 {name=p2 lab=r}
 C {devices/ipin.sym} -200 -640 0 0 {name=p3 lab=w}
@@ -34,7 +35,7 @@ C {devices/ipin.sym} -200 -160 0 0 {name=p19 lab=zu3}
 C {devices/ipin.sym} -200 -130 0 0 {name=p20 lab=rz}
 C {devices/ipin.sym} -200 -100 0 0 {name=p21 lab=rn}
 C {devices/ipin.sym} -200 -70 0 0 {name=p22 lab=rp}
-C {devices/ipin.sym} -200 -40 0 0 {name=p23 lab=vdd}
+C {devices/iopin.sym} -200 -40 0 1 {name=p23 lab=vdd}
 C {devices/iopin.sym} -200 -10 0 1 {name=p24 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CW model=cap_mim_m3_1 W=5 L=5 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l25 lab=s}
@@ -311,3 +312,6 @@ C {devices/lab_pin.sym} 620 630 0 1 {name=l121 lab=vcm}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l122 lab=vss}
 C {guardring.sym} 800 600 0 0 {name=gr122 kind=ptap inner_w_um=4 inner_h_um=3 ring_um=0.5}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=34 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l125 lab=vss}

@@ -1,3 +1,3 @@
-from . import gates, opamp
+from . import gates, lookahead, opamp
 
-BY_NAME = {opamp.NAME: opamp, **gates.CELLS}
+BY_NAME = {opamp.NAME: opamp, **gates.CELLS, **{name: lookahead for name in lookahead.CELLS}}
