@@ -20,6 +20,8 @@ def pads_fit(l_nm):
     return R.LICON + 2 * R.LICON_GATE_SPACE + l_nm - max(l_nm, PAD_W) >= R.POLY_SPACE
 
 
+# dummies: (dummy at the left end, at the right end)
+DUMMY_ENDS = {False: (0, 0), True: (1, 1), "left": (1, 0), "right": (0, 1)}
 PADDED_L_MIN = next(l for l in range(R.MOS_L_MIN, PAD_W + 5, 5) if pads_fit(l))
 
 
@@ -68,8 +70,12 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
     """Paint `fingers` upright gates, diffusion lower-left at (x0, y0); return the MosRow.
 
     With dummies, one more gate at each end has its two sides strapped in metal1 and its
-    gate brought to a metal1 pad below the row. The caller must tie that pad off."""
+    gate brought to a metal1 pad below the row. The caller must tie that pad off. Dummies
+    of "left" or "right" put the dummy at that end only."""
     check_size(kind, w_nm, l_nm, fingers)
+    if dummies not in DUMMY_ENDS:
+        raise ValueError(f"dummies must be True, False, 'left' or 'right', not {dummies!r}")
+    left, right = DUMMY_ENDS[dummies]
     diff_layer, gate_layer, cont_layer = KINDS[kind]
     first_shape = len(cell.shapes)
 
@@ -83,8 +89,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
         raise ValueError(f"gate length {l_nm / 1000:g} um is too short for a contact on "
                          f"every gate (poly.2 between the pads)")
 
-    nd = 1 if dummies else 0
-    slots = fingers + 2 * nd                      # gates, dummies included
+    slots = fingers + left + right                # gates, dummies included
     cx = [x0 + end + i * pitch for i in range(slots + 1)]   # contact left edges
     diff = Rect(x0, y0, cx[-1] + R.LICON + end, y0 + w_nm)
     cell.paint(diff_layer, diff)
@@ -109,7 +114,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
         gx = cx[i] + R.LICON + gap
         g = Rect(gx, y0, gx + l_nm, y0 + w_nm)
         cell.paint(gate_layer, g)
-        if nd and i in (0, slots - 1):
+        if (left and i == 0) or (right and i == slots - 1):
             dummy_gates.append(g)
             cell.paint("poly", Rect(gx, y0 + w_nm, gx + l_nm, y0 + w_nm + R.POLY_EXT_GATE))
         else:
@@ -132,7 +137,8 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
 
     # dummy gate pads and straps
     dummy_m1 = []
-    for g, (far, near) in zip(dummy_gates, ((0, 1), (slots, slots - 1))):
+    ends = [(0, 1)] * left + [(slots, slots - 1)] * right
+    for g, (far, near) in zip(dummy_gates, ends):
         mid = g.x0 + l_nm // 2
         dx0 = snap_down(mid - R.LICON // 2)
         dpc = Rect(dx0, y0 - GATE_BAR_GAP - R.LICON, dx0 + R.LICON, y0 - GATE_BAR_GAP)
@@ -147,7 +153,7 @@ def draw_row(cell, kind, w_nm, l_nm, fingers, x0=0, y0=0, dummies=False, gate_ba
         cell.paint("nwell", diff.grown(R.NWELL_ENC_PDIFF))
 
     outline = bbox(r for layer, r in cell.shapes[first_shape:] if layer != "nwell")
-    real = strips[nd:len(strips) - nd]
+    real = strips[left:len(strips) - right]
     return MosRow(kind, w_nm, l_nm, fingers, diff, real, gates, gate_m1, outline,
                   dummy_gates, dummy_m1, gate_pads)
 

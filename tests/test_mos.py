@@ -44,3 +44,23 @@ def test_gate_pads_meet_metal1_area_and_no_more(fingers):
         assert m1.w * m1.h >= 83000
     for m1 in r.dummy_m1 + ([r.gate_m1] if fingers == 1 else []):
         assert m1.w <= 400
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_row_with_a_dummy_at_one_end(end):
+    c = Cell("r")
+    both = draw_row(Cell("b"), "p", 800, 150, 1, dummies=True)
+    r = draw_row(c, "p", 800, 150, 1, dummies=end)
+    assert len(r.dummy_gates) == 1 and len(r.dummy_m1) == 1 and len(r.sd_m1) == 2
+    dummy, gate = r.dummy_gates[0], r.gates[0]
+    assert (dummy.x1 < gate.x0) == (end == "left")
+    assert (dummy.w, dummy.h) == (gate.w, gate.h)
+    # one pitch narrower than a row with dummies at both ends
+    pitch = both.gates[0].x0 - both.dummy_gates[0].x0
+    assert both.diff.w - r.diff.w == pitch
+
+
+@pytest.mark.parametrize("dummies", ["both", None, 2])
+def test_row_refuses_an_unknown_dummy_end(dummies):
+    with pytest.raises(ValueError, match="dummies must be"):
+        draw_row(Cell("r"), "n", 1000, 150, 1, dummies=dummies)

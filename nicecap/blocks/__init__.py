@@ -1,3 +1,3 @@
-from . import gates, opamp
+from . import comparator, gates, opamp
 
-BY_NAME = {opamp.NAME: opamp, **gates.CELLS}
+BY_NAME = {opamp.NAME: opamp, comparator.NAME: comparator, **gates.CELLS}
