@@ -1,3 +1,4 @@
-from . import gates, lookahead, opamp
+from . import comparator, gates, lookahead, opamp
 
-BY_NAME = {opamp.NAME: opamp, **gates.CELLS, **{name: lookahead for name in lookahead.CELLS}}
+BY_NAME = {opamp.NAME: opamp, comparator.NAME: comparator, **gates.CELLS,
+           **{name: lookahead for name in lookahead.CELLS}}
