@@ -79,6 +79,18 @@ Bulo ulo 0 v = v(pos) * (v(six) < 0.5 ? 0 : (v(six) < 2.5 ? -0.3 : (v(six) < 4.5
 Bgain gain 0 v = v(g1) + 0.5 * v(g2) + 0.25 * v(g4) + 0.125 * v(g8)
 Bwhi whi 0 v = (v(pos) * 0.3 * 13 / 14 + 8 / 7 * v(gain) * v(uhi)) * 7 / 6
 Bwlo wlo 0 v = (v(pos) * 0.3 * 5 / 14 + 8 / 7 * v(gain) * v(ulo)) * 7 / 6
+* u, the nominal w and the 5 mV past the levels reach w and vin through 5 ns filters: a step
+* of an ideal source across the switches' junctions stalls the time step
+Ruhi uhi ufhi 1k
+Cuhi ufhi 0 5p
+Rulo ulo uflo 1k
+Culo uflo 0 5p
+Rwhi whi wfhi 1k
+Cwhi wfhi 0 5p
+Rwlo wlo wflo 1k
+Cwlo wflo 0 5p
+Rpast past pastf 1k
+Cpast pastf 0 5p
 
 * SEARCHES
 * for each level: w and vin from the segment, the network and the comparator, the held first
@@ -86,8 +98,8 @@ Bwlo wlo 0 v = (v(pos) * 0.3 * 5 / 14 + 8 / 7 * v(gain) * v(ulo)) * 7 / 6
 * the segment reads (the first in + segments, the second in - segments) says w^ is above its
 * level, and up when it says below
 * hi
-Ew_h w_h 0 vol = 'v(vcm) + v(whi) + v(vd_h) + v(past)'
-Ein_h vin_h 0 vol = 'v(vcm) - v(uhi)'
+Ew_h w_h 0 vol = 'v(vcm) + v(wfhi) + v(vd_h) + v(pastf)'
+Ein_h vin_h 0 vol = 'v(vcm) - v(ufhi)'
 Xn_h s_h r_h w_h vin_h vcm vrefp vrefn pts ptr pw zw su0 su1 su2 su3 zu0 zu1 zu2 zu3 rz rn rp vdd 0 lookahead_hi
 Xc_h r_h s_h st rst q_h qb_h vdd 0 comparator
 Bh_h dh_h 0 v = v(q_h) > {vdd / 2} ? 1 : 0
@@ -98,8 +110,8 @@ Cd_h vd_h 0 1p
 Sc_h vd_h 0 clr 0 sample
 Bd_h 0 vd_h i = (v(up_h) > 0.5 ? -1 : 1) * v(step) * 1p / 6n
 * lo
-Ew_l w_l 0 vol = 'v(vcm) + v(wlo) + v(vd_l) + v(past)'
-Ein_l vin_l 0 vol = 'v(vcm) - v(ulo)'
+Ew_l w_l 0 vol = 'v(vcm) + v(wflo) + v(vd_l) + v(pastf)'
+Ein_l vin_l 0 vol = 'v(vcm) - v(uflo)'
 Xn_l s_l r_l w_l vin_l vcm vrefp vrefn pts ptr pw zw su0 su1 su2 su3 zu0 zu1 zu2 zu3 rz rn rp vdd 0 lookahead_lo
 Xc_l r_l s_l st rst q_l qb_l vdd 0 comparator
 Bh_l dh_l 0 v = v(q_l) > {vdd / 2} ? 1 : 0
