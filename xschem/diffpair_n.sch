@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {diffpair_n: signed-off nfet pair, 40 um / 1 um a side in 4 fingers, one row ABBAABBA} -120 -200 0 0 0.3 0.3 {}
-C {diffpair_nfet.sym} 0 0 0 0 {name=x1 w_um=40 l_um=1 fingers=4 rows=1}
+T {diffpair_n: signed-off nfet pair, 60 um / 1 um a side in 4 fingers, one row ABBAABBA} -120 -200 0 0 0.3 0.3 {}
+C {diffpair_nfet.sym} 0 0 0 0 {name=x1 w_um=60 l_um=1 fingers=4 rows=1}
 C {devices/iopin.sym} -20 -120 3 0 {name=p1 lab=d1}
 C {devices/iopin.sym} 20 -120 3 0 {name=p2 lab=d2}
 C {devices/ipin.sym} -120 -20 0 0 {name=p3 lab=g1}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {diffpair_p: signed-off pfet pair, 120 um / 0.5 um a side in 12 fingers, two rows cross-coupled} -120 -200 0 0 0.3 0.3 {}
-C {diffpair_pfet.sym} 0 0 0 0 {name=x1 w_um=120 l_um=0.5 fingers=12 rows=2}
+T {diffpair_p: signed-off pfet pair, 120 um / 0.5 um a side in 4 fingers, one row, the comparators' input pair} -120 -200 0 0 0.3 0.3 {}
+C {diffpair_pfet.sym} 0 0 0 0 {name=x1 w_um=120 l_um=0.5 fingers=4 rows=1}
 C {devices/iopin.sym} -20 -120 3 0 {name=p1 lab=d1}
 C {devices/iopin.sym} 20 -120 3 0 {name=p2 lab=d2}
 C {devices/ipin.sym} -120 -20 0 0 {name=p3 lab=g1}
