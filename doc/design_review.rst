@@ -299,9 +299,10 @@ narrow case, and low where nothing in the design changes.
      - high: the comparator rows fail with the probe's pair.
      - A pair of about 1.7 times the probe's area, or a network with k nearer 1.
      - The comparator bench through the network over 40 samples.
-     - the pfet pair is sized for it (``diffpair_p``, 120 / 0.5 um a side: 1.28 mV
-       under the combined models and 1.26 mV under the classic library over 40
-       samples, the pair alone, commit 1cae928); the comparator not built yet
+     - the comparator's pfet pair is ``diffpair_p``, 120 / 0.5 um a side (1.11 mV under
+       the combined models and 1.18 mV under the classic library over 40 samples, the
+       pair alone, commit 15e7c18); the comparator's own rows stand in the comparator's
+       step
    * - R28
      - 140 cycles x 45 runs at 350 transistors, with the op-amp's sign-off, is about
        366 CPU-min, 66 minutes on 8 cores.
@@ -332,13 +333,13 @@ narrow case, and low where nothing in the design changes.
      - Every row must hold under both model sets; a miss under the classic library
        stands in ``signoff/pending`` as classic:CONFIG:ROW. The primitives are resized
        for the worse: tgate_io 14 / 35 um, diffpair_p 120 / 0.5 um, diffpair_n
-       40 / 1 um, caparray_ref of 22 um units.
+       60 / 1 um, caparray_ref of 22 um units.
      - The classic-library runner at the five corners and over 40 tt_mm samples
        (``python -m nicecap.classic``); the two-library tables of the datasheets.
-     - primitives met under both (commit 1cae928): tgate_ron 4586 ohm classic
-       (2839 signoff), diffpair_offset_mc 1.261 mV (1.278), diffpair_n_offset_mc
-       1.569 mV (0.732), caparray_ratio_mc 0.128 % (0.0185 %), mirror rows 0.69 and
-       0.62 % (0.62 and 0.66 %); the op-amp's rows hold under both on its extracted
+     - primitives met under both (commit 1cae928, the pairs on commit 15e7c18):
+       tgate_ron 4586 ohm classic (2839 signoff), diffpair_offset_mc 1.178 mV (1.110),
+       diffpair_n_offset_mc 1.561 mV (0.571), caparray_ratio_mc 0.128 % (0.0185 %),
+       mirror rows 0.69 and 0.62 % (0.62 and 0.66 %); the op-amp's rows hold under both on its extracted
        netlist (commit 3d85371), thinly under the classic library: opamp_tail 51.4 mV at
        ss_cold, opamp_idd 59.0 uA at ff_hot, opamp_offset_mc 4.24 mV
    * - C1

@@ -11,8 +11,8 @@ bodies on the rails (`tgate`) or tied to its driven side (`tgate_tied`, the sign
 sign-off both switches pass DRC, LVS and extraction; the guard rings pass DRC and extraction,
 and their LVS stays open because signoff refuses a cell with no device (a `tool:` row, with a
 stand-in check, `nicecap/wirecheck.py`). The common-centroid differential pair (`diffpair`,
-signed off as a pfet pair of 120/0.5 um a side, the comparators' planned input pair, and an
-nfet pair of 40/1 um; datasheet in `doc/diffpair.md`) meets its offset rows, and the
+signed off as a pfet pair of 120/0.5 um a side, the comparators' input pair, and an
+nfet pair of 60/1 um; datasheet in `doc/diffpair.md`) meets its offset rows, and the
 wide-swing cascode current mirror (`mirror`, signed off as a 1:1 nmos and a 1:2 pmos mirror;
 datasheet in `doc/mirror.md`) its ratio, output-resistance and mismatch rows. The binary
 unit-capacitor array (`caparray`, the block's 4-bit array of 22 um MIM units and a 6-bit one
