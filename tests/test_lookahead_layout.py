@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nicecap import magic
+from nicecap import coupling, magic
 from nicecap.__main__ import main
 from nicecap.blocks import BY_NAME, lookahead
 from nicecap.geometry import Cell, bbox, nm
@@ -20,6 +20,10 @@ NAMES = list(lookahead.CELLS)
 METALS = {"m1", "m2", "m3", "m4"}
 PYTHON = os.environ.get("PYTHON_EXE") or "python3"
 HALO_NM = 8000          # Magic's side halo in the kit's extraction rules
+# nets that move while the u bits' bottom plates float, 70 to 174 ns of each cycle
+MOVING = ["bw", "br", "w", "vrefp", "pw", "zw", "rp", "rz", "pts", "ptr"]
+FLOATING = ["bu0", "bu1", "bu2", "bu3"]
+MIM_FF_UM2 = 1.778      # the kit's lowest cap_mim_m3_1 area capacitance (fF/um2)
 
 
 @functools.lru_cache(maxsize=None)
@@ -30,9 +34,22 @@ def drawn(name):
 @functools.lru_cache(maxsize=None)
 def plan_and_placement(name):
     d = lookahead.sizes(XSCHEM / f"{name}.sch")
-    rows, columns = lookahead.grid(sum(n for k, n in d.units.items() if k in lookahead.CAPS) // 2)
-    plan = lookahead.Plan(d.unit_nm, rows, columns)
+    rows, columns, centre = lookahead.grid(28, d.units["CW"])
+    plan = lookahead.Plan(d.unit_nm, rows, columns, centre)
     return d, plan, lookahead.placement(plan, d.units)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """{cell: {pair of nets: fF}} of signoff's extraction of each cell as drawn now. Needs
+    `make build` for the rest of build/mag."""
+    for name in NAMES:
+        magic.build(drawn(name), ROOT / "build/mag")
+    p = subprocess.run(["signoff", "extract", "signoff/cacc.toml", *NAMES], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return {name: coupling.read(ROOT / "build/extracted" / f"{name}.spice", name)
+            for name in NAMES}
 
 
 def netlist(name):
@@ -78,10 +95,10 @@ def test_layout_draws_every_unit_and_switch_of_the_schematic(name):
     d, plan, where = plan_and_placement(name)
     cell = drawn(name)
     caps = [r for layer, r in cell.shapes if layer == "mimcap"]
-    assert len(caps) == sum(d.units.values()) == (plan.rows + 2) * (plan.columns + 2)
+    assert len(caps) == sum(d.units.values()) == (2 * plan.rows + 2) * (plan.columns + 2)
     assert all((r.w, r.h) == (d.unit_nm, d.unit_nm) for r in caps)
     # every group holds its schematic's units, on its node
-    held = collections.Counter(where.values())
+    held = collections.Counter((node, net) for node in where for net in where[node].values())
     for device, (node, net) in lookahead.CAPS.items():
         assert held[(node, net)] == d.units[device], device
     # one gate for every switch, of its size
@@ -100,51 +117,53 @@ def test_the_two_cells_differ_only_in_node_r():
 
 # PLACEMENT
 
-def offsets(name):
-    """{group: (dx, dy)} of each group's centroid from the array's centre, in pitches."""
+def offsets(name, node):
+    """{group: (dx, dy)} of each group's centroid from its region's centre, in um."""
     _, plan, where = plan_and_placement(name)
     units = collections.defaultdict(list)
-    for (i, c), (_, net) in where.items():
-        units[net].append((i, c))
-    out = {}
-    for net, points in units.items():
-        n = len(points)
-        out[net] = (sum(c for _, c in points) / n - (plan.columns - 1) / 2,
-                    sum(i for i, _ in points) / n - (plan.rows - 1) / 2)
-    return out
+    for (i, c), net in where[node].items():
+        units[net].append((plan.x(c) + plan.unit / 2, plan.y(i) + plan.unit / 2))
+    centre = (plan.x2 / 2, (plan.y(plan.rows - 1) + plan.unit) / 2)
+    return {net: (sum(x for x, _ in p) / len(p) / 1000 - centre[0] / 1000,
+                  sum(y for _, y in p) / len(p) / 1000 - centre[1] / 1000)
+            for net, p in units.items()}
 
 
-def test_groups_sit_at_the_centre_as_far_as_the_checkerboard_allows():
-    # Node s holds the squares with row + column even, so any set of its units has an even
-    # sum of rows and columns. A group of 4 or 8 can sit at the centre (3, 3.5) exactly; a
-    # group of 2 cannot, and is best half a row off; the node's columns sum to 96, 2 short of
-    # 28 x 3.5, and the cheapest place for the shortfall is bw (12 units): 1/6 of a column.
-    # Node r has an odd sum for each unit; its columns sum to 100, 2 over, so cr (13, an odd
-    # number) takes half a column over 13, and cf the rest.
+def test_regions_are_eight_rows_of_seven_with_bw_on_the_middle_three_columns():
     for name in NAMES:
-        got = offsets(name)
-        assert got["bw"] == pytest.approx((-1 / 6, 0))
-        assert got["bu3"] == pytest.approx((0, 0))
-        assert got["bu2"] == pytest.approx((0, 0))
-        assert got["bu0"][0] == pytest.approx(0) and got["bu1"][0] == pytest.approx(0)
-        assert sorted([got["bu0"][1], got["bu1"][1]]) == pytest.approx([-0.5, 0.5])
-    hi, lo = offsets("lookahead_hi"), offsets("lookahead_lo")
-    assert hi["br"] == pytest.approx((0.5 / 13, 0)) and hi["bf"] == pytest.approx((1.5 / 15, 0))
-    # cr of 5: half a column over 5; cf of 23 takes the remaining 1.5
-    assert lo["br"] == pytest.approx((0.5 / 5, 0)) and lo["bf"] == pytest.approx((1.5 / 23, 0))
+        _, plan, where = plan_and_placement(name)
+        assert (plan.rows, plan.columns, list(plan.centre_columns)) == (4, 7, [2, 3, 4])
+        for node, centre in (("s", "bw"), ("r", "bf")):
+            assert sorted(where[node]) == [(i, c) for i in range(4) for c in range(7)]
+            middle = {p for p, net in where[node].items() if p[1] in (2, 3, 4)}
+            assert {where[node][p] for p in middle} == {centre}
+        # bw nowhere else, so no u bit sits beside it
+        assert sum(net == "bw" for net in where["s"].values()) == 12
 
 
-def test_nodes_fill_the_checkerboard_and_swap_under_a_half_turn():
-    _, plan, where = plan_and_placement("lookahead_hi")
-    assert len(where) == plan.rows * plan.columns
-    for (i, c), (node, _) in where.items():
-        assert node == ("s" if (i + c) % 2 == 0 else "r")
-        assert where[(plan.rows - 1 - i, plan.columns - 1 - c)][0] != node
+def test_groups_sit_at_their_regions_centre():
+    # Node s: bw fills whole columns and the u bits pair up exactly. Node r of the hi cell
+    # holds 13 br and 3 bf on its 16 outer squares, whose sums of rows cannot be a half
+    # number, so both are off; the lo cell's 5 br likewise.
+    for name in NAMES:
+        for net, (dx, dy) in offsets(name, "s").items():
+            assert (dx, dy) == pytest.approx((0, 0), abs=1e-9), (name, net)
+        r = offsets(name, "r")
+        assert abs(r["br"][0]) < 0.7 and abs(r["br"][1]) < 0.7, (name, r)
+        assert abs(r["bf"][0]) < 0.6 and abs(r["bf"][1]) < 0.3, (name, r)
 
 
 def test_placement_never_changes():
     d, plan, where = plan_and_placement("lookahead_hi")
     assert lookahead.placement(plan, d.units) == where
+
+
+def test_grid_needs_whole_middle_columns():
+    assert lookahead.grid(28, 12) == (4, 7, 3)
+    # 1 x 45, 3 x 15 and 9 x 5 all fit; 3 x 15 is the squarest of two regions
+    assert lookahead.grid(45, 9) == (3, 15, 3)
+    with pytest.raises(ParamError, match="whole middle columns"):
+        lookahead.grid(28, 8)
 
 
 # PORTS
@@ -240,11 +259,58 @@ def test_symmetry_check_sees_a_switch_moved_by_one_grid_step():
     assert not (shapes ^ shapes.transformed(turn)).is_empty()
 
 
+# EXTRACTED COUPLING
+
+@pytest.mark.parametrize("name", NAMES)
+def test_floating_u_bits_couple_at_most_0p2_fF_to_what_moves(extracted, name):
+    caps = extracted[name]
+    for net in FLOATING:
+        assert coupling.between(caps, net, ["s", "vss"]) > 1, net      # the net is there
+    assert coupling.over(caps, FLOATING, MOVING, 0.2) == {}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_s_and_r_couple_at_most_1_fF(extracted, name):
+    caps = extracted[name]
+    assert coupling.between(caps, "s", ["vss"]) > 1 and coupling.between(caps, "r", ["vss"]) > 1
+    assert coupling.between(caps, "s", ["r"]) <= 1
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_top_plates_see_every_other_net_alike(extracted, name):
+    # Every net but the nodes' own bottom plates, pts and ptr swapped, within 1 % of the top
+    # plate's wiring capacitance.
+    caps = extracted[name]
+    wiring = coupling.between(caps, "s", {net for pair in caps for net in pair})
+    own = {node: {net for n, net in lookahead.CAPS.values() if n == node} for node in "sr"}
+    swap = {"pts": "ptr", "ptr": "pts"}
+    nets = {net for pair in caps if pair & {"s", "r"} for net in pair}
+    nets -= {"s", "r"} | own["s"] | own["r"]
+    assert {"vss", "vcm", "vrefn", "pts", "ptr"} <= nets
+    for net in nets:
+        s = coupling.between(caps, "s", [net])
+        r = coupling.between(caps, "r", [swap.get(net, net)])
+        assert abs(s - r) <= 0.01 * wiring, (net, s, r, wiring)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_group_keeps_the_schematics_ratio(extracted, name):
+    # A group is its units' plates and their wiring to the top plate: the wiring per unit of
+    # every group within 0.1 % of the kit's smallest plate.
+    d, _, _ = plan_and_placement(name)
+    caps = extracted[name]
+    plate = MIM_FF_UM2 * (d.unit_nm / 1000) ** 2
+    per_unit = {net: coupling.between(caps, node, [net]) / d.units[device]
+                for device, (node, net) in lookahead.CAPS.items()}
+    assert min(per_unit.values()) > 0
+    assert max(per_unit.values()) - min(per_unit.values()) <= 0.001 * plate, per_unit
+
+
 # REFUSALS
 
 @pytest.mark.parametrize("old, new, words", [
     ("name=CD model=cap_mim_m3_1 W=5 L=5 MF=34", "name=CD model=cap_mim_m3_1 W=5 L=5 MF=33",
-     "CD has MF=33; the ring around 7 x 8 units holds 34 dummies"),
+     "CD has MF=33; the ring around 8 x 7 units holds 34 dummies"),
     ("name=CR model=cap_mim_m3_1 W=5 L=5 MF=13", "name=CR model=cap_mim_m3_1 W=5 L=5 MF=14",
      "node s holds 28 units and node r 29"),
     ("name=CF model=cap_mim_m3_1 W=5 L=5", "name=CF model=cap_mim_m3_1 W=5.5 L=5.5",
@@ -271,12 +337,13 @@ def test_garbled_schematic_is_refused(tmp_path, old, new, words):
 
 
 @pytest.mark.parametrize("unit_um, words", [
-    ("4.96", None),
-    ("4.95", "leaves no room under it for the lanes of a column of 9 units"),
+    ("2.56", None),
+    ("2.55", "leaves no room under it for the lanes of a column of 5 units"),
     ("5.005", "or is not a whole number of 10 nm"),
 ])
 def test_unit_too_small_for_its_lanes_is_refused(tmp_path, unit_um, words):
-    # a column's nine lanes, 0.6 um apart, clear the via2 pad on the unit's tab from 4.96 um
+    # a region's column has five lanes, 0.6 um apart, clear of the via2 pad on the unit's tab
+    # from 2.56 um
     text = (XSCHEM / "lookahead_hi.sch").read_text()
     assert text.count("W=5 L=5 MF=") == 8
     path = tmp_path / "lookahead_hi.sch"
@@ -286,13 +353,6 @@ def test_unit_too_small_for_its_lanes_is_refused(tmp_path, unit_um, words):
     else:
         with pytest.raises(ParamError, match=re.escape(words)):
             lookahead.sizes(path)
-
-
-def test_grid_is_a_checkerboard_that_a_half_turn_swaps():
-    assert lookahead.grid(28) == (7, 8)
-    assert lookahead.grid(24) == (3, 16)        # 6 x 8 and 4 x 12 keep the colours
-    with pytest.raises(ParamError, match="no checkerboard"):
-        lookahead.grid(1)
 
 
 def test_missing_dummy_ring_line_is_refused(tmp_path):

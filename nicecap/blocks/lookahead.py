@@ -6,7 +6,7 @@ from .. import rules as R
 from ..geometry import Cell, Rect, snap_down
 from ..mos import draw_row
 from ..primitives import BY_SYMBOL
-from ..primitives.caparray import BOTTOM_SURROUND, TAB, draw_unit
+from ..primitives.caparray import BOTTOM_SURROUND, CONTACT_INSET, TAB, TOP_SURROUND, draw_unit
 from ..primitives.guardring import draw_ring
 from ..primitives.params import ParamError
 from ..route import VIA1_EXT, VIA1_W, VIA2_EXT, VIA2_W, via1, via2
@@ -26,39 +26,51 @@ CAPS = {"CW": ("s", "bw"), "CU0": ("s", "bu0"), "CU1": ("s", "bu1"), "CU2": ("s"
         "CU3": ("s", "bu3"), "CR": ("r", "br"), "CF": ("r", "bf")}
 DUMMY = "CD"                                    # the dummy ring, both plates on vss
 TOP = {"s": ("MTS", "pts"), "r": ("MTR", "ptr")}   # a node's top plate to vrefn
-# each node's bank: switch, bottom plate, other side, gate
-BANK = {
-    "s": [("MWP", "bw", "w", "pw"), ("MWZ", "bw", "vcm", "zw")]
-    + [device for k in range(4) for device in (
-        (f"MUP{k}", f"bu{k}", "vin", f"su{k}"), (f"MUD{k}", f"bu{k}", f"bu{k}", "pw"),
-        (f"MUZ{k}", f"bu{k}", "vcm", f"zu{k}"))],
-    "r": [("MRZ", "br", "vcm", "rz"), ("MRP", "br", "vrefp", "rp"), ("MRN", "br", "vrefn", "rn"),
-          ("MFZ", "bf", "vcm", "vdd"), ("MFD", "bf", "vcm", "vss")],
+# Node s's bw moves while the u bits float, so bw holds the middle columns of its region, on
+# its own bus, and the u bits the outer ones, behind grounded shields. Node r's bf, which
+# never moves, takes the same middle columns.
+CENTRE = {"s": "bw", "r": "bf"}
+OUTER = {"s": ["bu0", "bu1", "bu2", "bu3"], "r": ["bf", "br"]}   # outer buses, top down
+
+
+def u_switches(k):
+    return [(f"MUP{k}", f"bu{k}", "vin", f"su{k}"), (f"MUD{k}", f"bu{k}", f"bu{k}", "pw"),
+            (f"MUZ{k}", f"bu{k}", "vcm", f"zu{k}")]
+
+
+# each node's banks, left to right, in their own tap rings: switch, bottom plate, other side,
+# gate
+BANKS = {
+    "s": [u_switches(0) + u_switches(1),
+          [("MWP", "bw", "w", "pw"), ("MWZ", "bw", "vcm", "zw")],
+          u_switches(2) + u_switches(3)],
+    "r": [[("MRZ", "br", "vcm", "rz"), ("MRP", "br", "vrefp", "rp"), ("MRN", "br", "vrefn", "rn"),
+           ("MFZ", "bf", "vcm", "vdd"), ("MFD", "bf", "vcm", "vss")]],
 }
-# rails over each bank, the first two in both banks and on the side lines; the stubs of the
-# rails that are ports
-RAILS = {"s": ["vrefn", "vcm", "w", "vin"], "r": ["vrefn", "vcm", "vrefp"]}
-STUBS = {"s": ["vcm", "w", "vin"], "r": ["vrefn", "vrefp"]}
+# rails over the banks, the first two in both halves and on the side lines; the rails that are
+# ports, each with the bank its stub goes down in
+RAILS = {"s": ["vrefn", "vcm", "vin", "w"], "r": ["vrefn", "vcm", "vrefp"]}
+STUBS = {"s": {"vcm": 0, "vin": 0, "w": 1}, "r": {"vrefn": 0, "vrefp": 0}}
 SEED = 1                # the placement's shuffled starts, fixed so that it never changes
 STARTS = 100
 
 # ARRAY (nm)
-# Each column gap holds one metal4 street of each top plate, 1.8 um apart. Closer streets
-# couple s to r strongly (54 fF at 0.4 um), which shrinks the difference the comparator sees.
-STREET_ROOM = 4200      # cap to cap across a column gap
-STREET_IN = 900         # a cap's edge to the street of its own top plate, 0.3 um past a tab
-STREET_W = 300
-BRIDGE_W = 600          # a unit's top plate out to its street
-BRIDGE_IN = 400         # bridge over the top plate
 ROW_GAP = 1200          # metal3 to metal3 between rows, as in caparray
+PLAIN_GAP = 1200        # metal3 to metal3 across a column gap
+SHIELD_SPACE = 1250     # a bottom plate to a metal3 shield (capm.2b: 1.2 um)
+SHIELD_W = 400          # metal3 and metal2 shield lines
+CENTRE_M4_W = 1000      # metal4 shield between the regions
 LANE_W = 300
 LANE_PITCH = 600
 TAB_PAD = -TAB + R.VIA2_M3_ENC + VIA2_W + VIA2_EXT    # a tab's via2 pad in metal2, from the cap
-STRAP_GAP = 1500        # the outer dummy row's metal3 to a strap
+ROW_LINE_W = 600        # metal4 along a row of top plates
+STREET_W = 600
 STRAP_W = 600
-HALO = 8500             # the other node's strap to the first bus, past Magic's 8 um side halo
+HALO = 8500             # a top plate to the first bus, past Magic's 8 um side halo
 BUS_W = 400
 BUS_PITCH = 700
+CROSS_W = 600           # the middle group's metal3 over the outer buses
+CROSS_SHIELD = 700      # the metal2 shield beyond that metal3 on each side
 RING = 500
 RING_GAP = 300
 
@@ -72,11 +84,13 @@ STACK_M3 = 300          # the stack's metal3 pad beyond its centre (met3.6)
 STRIP_IN = R.DIFF_ENC_LICON_1D + R.LICON // 2  # a row's edge to its first strip's centre
 RAIL_W = 400
 RAIL_PITCH = 800
-RAIL_TOP = 900          # bank's inner top edge to the first rail's centre
+LOCAL_TOP = 700         # bank's inner top edge to the centre of the middle group's bus
+RAIL_TOP = 1600         # bank's inner top edge to the first rail's centre
 DEVICE_GAP = 700        # last rail's centre to the top of the switches
-SLOT_PITCH = 1600       # switch to switch under a column gap
-SLOT_IN = 100           # the lanes' clearance to the first switch's strip
+SLOT_PITCH = 1600       # switch to switch
 STUB_PITCH = 700
+CROSS_IN = 700          # the middle bank's metal3 drop to its first stub
+BANK_GAP = 1200         # ring to ring between banks
 GATE_RAIL_GAP = 700     # lowest gate to the first gate rail's centre
 BANK_ROOM = 600         # bank contents to its ring
 EDGE = 200
@@ -96,7 +110,12 @@ class Sizes:
 
 
 def switch_names():
-    return [TOP[node][0] for node in TOP] + [device[0] for node in BANK for device in BANK[node]]
+    return [TOP[node][0] for node in TOP] + [device[0] for node in BANKS
+                                             for bank in BANKS[node] for device in bank]
+
+
+def node_groups(units, node):
+    return {CAPS[name][1]: n for name, n in units.items() if name in CAPS and CAPS[name][0] == node}
 
 
 def sizes(path):
@@ -142,46 +161,50 @@ def sizes(path):
         unit = w
         units[name] = schematic.whole(path, name, attrs, "MF")
 
-    per_node = {node: sum(n for name, n in units.items() if name in CAPS and CAPS[name][0] == node)
-                for node in TOP}
+    per_node = {node: sum(node_groups(units, node).values()) for node in TOP}
     if per_node["s"] != per_node["r"]:
         raise ParamError(f"{path}: node s holds {per_node['s']} units and node r "
-                         f"{per_node['r']}; the layout interleaves equal nodes")
-    rows, columns = grid(per_node["s"])
-    ring = (rows + 2) * (columns + 2) - rows * columns
+                         f"{per_node['r']}; the layout draws two equal regions")
+    groups = {node: node_groups(units, node) for node in TOP}
+    rows, columns, centre = grid(per_node["s"], groups["s"][CENTRE["s"]])
+    held = rows * centre
+    if groups["r"][CENTRE["r"]] < held:
+        raise ParamError(f"{path}: node r's {CENTRE['r']} holds {groups['r'][CENTRE['r']]} "
+                         f"units, fewer than the {held} of the middle columns")
+    ring = 2 * (2 * rows + 2) + 2 * columns
     if units[DUMMY] != ring:
         raise ParamError(f"{path}: {DUMMY} has MF={units[DUMMY]}; the ring around "
-                         f"{rows} x {columns} units holds {ring} dummies")
-    if unit % 10 or lane_left(unit, rows + 2, 0) < TAB_PAD + R.M2_SPACE:
+                         f"{2 * rows} x {columns} units holds {ring} dummies")
+    if unit % 10 or lane_left(unit, rows + 1, 0) < TAB_PAD + R.M2_SPACE:
         raise ParamError(f"{path}: a unit of {unit / 1000:g} um leaves no room under it for the "
-                         f"lanes of a column of {rows + 2} units, or is not a whole number of "
+                         f"lanes of a column of {rows + 1} units, or is not a whole number of "
                          f"10 nm")
     return Sizes(unit, units, switches)
 
 
 def lane_left(unit, tracks, track):
-    """Left edge of lane `track` from its unit's left edge. Every unit of a column, dummies
-    included, has its own lane under the column, and the lanes are symmetric about the
-    column's centre line."""
+    """Left edge of lane `track` from its unit's left edge. Every unit of a column in a region,
+    the ring's included, has its own lane under the column, and the lanes are symmetric about
+    the column's centre line."""
     return unit // 2 - ((tracks - 1) * LANE_PITCH + LANE_W) // 2 + track * LANE_PITCH
 
 
-def grid(per_node):
-    """Rows and columns of the active units: 2 per_node of them, an odd number of rows plus
-    columns, so that the half turn swaps the two colours of the checkerboard, as square as
-    possible with no more rows than columns."""
-    total = 2 * per_node
+def grid(per_node, centre_units):
+    """Rows and columns of one node's region, and how many middle columns its centre group
+    fills: an odd number of columns, so that the middle ones sit about the region's centre
+    line, as square as possible."""
     best = None
-    for rows in range(1, total + 1):
-        if total % rows:
+    for rows in range(1, per_node + 1):
+        if per_node % rows or centre_units % rows:
             continue
-        columns = total // rows
-        if rows > columns or (rows + columns) % 2 == 0:
+        columns, centre = per_node // rows, centre_units // rows
+        if columns % 2 == 0 or centre % 2 == 0 or centre > columns - 2:
             continue
-        if best is None or columns - rows < best[1] - best[0]:
-            best = (rows, columns)
-    if best is None or best[0] < 2:
-        raise ParamError(f"{total} units make no checkerboard that a half turn swaps")
+        if best is None or abs(columns - 2 * rows) < abs(best[1] - 2 * best[0]):
+            best = (rows, columns, centre)
+    if best is None:
+        raise ParamError(f"{per_node} units a node with {centre_units} in the middle make no "
+                         f"region of an odd number of columns with whole middle columns")
     return best
 
 
@@ -189,51 +212,81 @@ def grid(per_node):
 
 @dataclass
 class Plan:
+    """Node s's region below the centre line, rows 0 to rows - 1, with the ring's row -1 and
+    its columns -1 and `columns`; node r's region is the same turned half a turn."""
     unit: int
     rows: int
     columns: int
+    centre: int         # middle columns
 
     @property
-    def x_pitch(self):
-        return self.unit + STREET_ROOM
+    def centre_columns(self):
+        first = (self.columns - self.centre) // 2
+        return range(first, first + self.centre)
+
+    @property
+    def shield_gaps(self):
+        """Column gaps (c, c + 1) with a shield: between the middle and outer columns, and
+        under the streets beyond the region."""
+        first = self.centre_columns[0]
+        return [-1, first - 1, first + self.centre - 1, self.columns - 1]
+
+    def gap(self, c):
+        """Cap to cap between columns c and c + 1."""
+        m3 = 2 * SHIELD_SPACE + SHIELD_W if c in self.shield_gaps else PLAIN_GAP
+        return m3 + TAB + BOTTOM_SURROUND
+
+    def x(self, c):
+        """Left edge of column c's caps."""
+        if c >= 0:
+            return sum(self.unit + self.gap(k) for k in range(c))
+        return -(self.unit + self.gap(-1))
+
+    def y(self, i):
+        return i * self.y_pitch
 
     @property
     def y_pitch(self):
         return self.unit + 2 * BOTTOM_SURROUND + ROW_GAP
 
     @property
+    def centre_gap(self):
+        """Cap to cap between the two regions: metal3 shield, metal4 shield."""
+        return 2 * (BOTTOM_SURROUND + SHIELD_SPACE) + SHIELD_W
+
+    @property
     def x2(self):
         """Twice the array's centre: the half turn takes x to x2 - x."""
-        return (self.columns - 1) * self.x_pitch + self.unit
+        return self.x(self.columns - 1) + self.unit
 
     @property
     def y2(self):
-        return (self.rows - 1) * self.y_pitch + self.unit
+        return 2 * (self.y(self.rows - 1) + self.unit) + self.centre_gap
 
     def turn(self, r):
         return Rect(self.x2 - r.x1, self.y2 - r.y1, self.x2 - r.x0, self.y2 - r.y0)
 
     @property
     def tracks(self):
-        """Lanes under a column: one for each unit, the ring's two included."""
-        return self.rows + 2
+        """Lanes under a column of a region: one for each unit, the ring's included."""
+        return self.rows + 1
 
-    def node_at(self, i, c):
-        return "s" if (i + c) % 2 == 0 else "r"
+    def lane_x(self, column, track):
+        return self.x(column) + lane_left(self.unit, self.tracks, track)
 
 
 def assign(plan, positions, groups):
-    """{position: group} for one node: every group's centroid as near the array's centre as
-    the positions allow, by the sum of the squared distances. Swap descent from STARTS
-    shuffled starts with a fixed seed, so the result never changes."""
+    """{position: group} for one node's outer columns: every group's centroid as near the
+    region's centre as the positions allow, by the sum of the squared distances. Swap descent
+    from STARTS shuffled starts with a fixed seed, so the result never changes."""
     names = list(groups)
     points = sorted(positions)
-    xs = [c * plan.x_pitch for _, c in points]
-    ys = [i * plan.y_pitch for i, _ in points]
+    xs = [plan.x(c) for _, c in points]
+    ys = [plan.y(i) for i, _ in points]
     counts = [groups[g] for g in names]
 
     # twice the centre of the units' lower-left corners
-    centre_x2, centre_y2 = plan.x2 - plan.unit, plan.y2 - plan.unit
+    centre_x2, centre_y2 = plan.x2 - plan.unit, plan.y(plan.rows - 1)
 
     def cost(sx, sy, k):
         """Squared distance of group k's centroid from the centre, times 4, from its sums."""
@@ -273,34 +326,31 @@ def assign(plan, positions, groups):
 
 
 def placement(plan, units):
-    """{(row, column): (node, bottom net)} of the active units. Node s takes the even squares
-    of the checkerboard and node r the odd ones, so that every unit has the other node on its
-    four sides and a half turn about the centre swaps the nodes."""
+    """{node: {(row, column): bottom net}} of each node's units in its own region's frame: the
+    centre group on the middle columns, the other groups about the region's centre on the
+    outer ones."""
     out = {}
     for node in TOP:
-        positions = [(i, c) for i in range(plan.rows) for c in range(plan.columns)
-                     if plan.node_at(i, c) == node]
-        groups = {CAPS[name][1]: n for name, n in units.items()
-                  if name in CAPS and CAPS[name][0] == node}
-        for p, net in assign(plan, positions, groups).items():
-            out[p] = (node, net)
+        groups = node_groups(units, node)
+        centre = CENTRE[node]
+        here = {(i, c): centre for i in range(plan.rows) for c in plan.centre_columns}
+        rest = {net: n for net, n in groups.items() if net != centre}
+        if groups[centre] > len(here):
+            rest[centre] = groups[centre] - len(here)
+        outer = [(i, c) for i in range(plan.rows) for c in range(plan.columns)
+                 if c not in plan.centre_columns]
+        here.update(assign(plan, outer, rest))
+        out[node] = here
     return out
 
 
-def local_units(plan, where, node):
-    """{(row, column): net} of one node's half in the frame in which it is node s: its
-    units, and the dummies on the even squares of the ring (net None)."""
+def local_units(plan, where):
+    """{(row, column): net} of one node's half: its units, and the ring's dummies below and
+    beside its region (net None)."""
     out = {}
-    for i in range(-1, plan.rows + 1):
+    for i in range(-1, plan.rows):
         for c in range(-1, plan.columns + 1):
-            if (i + c) % 2:
-                continue
-            gi, gc = (i, c) if node == "s" else (plan.rows - 1 - i, plan.columns - 1 - c)
-            if (gi, gc) in where:
-                assert where[(gi, gc)][0] == node
-                out[(i, c)] = where[(gi, gc)][1]
-            else:
-                out[(i, c)] = None
+            out[(i, c)] = where.get((i, c))
     return out
 
 
@@ -309,23 +359,29 @@ def local_units(plan, where, node):
 @dataclass
 class Frame:
     plan: Plan
-    strap: Rect
-    buses_top: int          # upper edge of the first bus
+    bus_top: dict           # bus slot: its upper edge
     ring_inner: Rect        # the array's tap ring
     lines: dict             # side line: (x0, x1)
     rail_y: dict            # rail on the side lines: its centre
+    strap_y: int            # the top plate's strap to its switch: centre
+    streets: tuple          # the top plate's streets beyond its region: left edges
     x_edge: int             # the cell's left edge
 
 
-def frame(plan, slots, top_w):
-    """Where the halves' shared parts sit: `slots` buses, the top switch's ring `top_w`
-    wide inside."""
-    u, xp, yp = plan.unit, plan.x_pitch, plan.y_pitch
-    strap_y0 = plan.rows * yp + u + BOTTOM_SURROUND + STRAP_GAP
-    strap_y1 = strap_y0 + STRAP_W
-    buses_top = plan.y2 - strap_y1 - HALO
-    inner_y0 = buses_top - (slots - 1) * BUS_PITCH - BUS_W - RING_GAP
-    inner_x0 = -xp - TAB - RING_GAP
+def bus_slots():
+    """The buses below a region, top down: the centre group's, vss, the outer groups', vss."""
+    outer = max(len(nets) for nets in OUTER.values())
+    return ["centre", "vss_a"] + [f"outer{k}" for k in range(outer)] + ["vss_b"]
+
+
+def frame(plan, top_w):
+    """Where the halves' shared parts sit; the top switch's ring `top_w` wide inside."""
+    u = plan.unit
+    lowest_top = CONTACT_INSET - TOP_SURROUND       # the region's lowest top plate metal4
+    first = snap_down(lowest_top - HALO)
+    bus_top = {slot: first - k * BUS_PITCH for k, slot in enumerate(bus_slots())}
+    inner_y0 = bus_top["vss_b"] - BUS_W - RING_GAP
+    inner_x0 = plan.x(-1) - TAB - RING_GAP
     ring_inner = Rect(inner_x0, inner_y0, plan.x2 - inner_x0, plan.y2 - inner_y0)
     outer_x0 = inner_x0 - RING
     vrefn_x1 = outer_x0 - SIDE_GAP
@@ -335,8 +391,11 @@ def frame(plan, slots, top_w):
     rail_y = {net: bank_top - RAIL_TOP - k * RAIL_PITCH for k, net in enumerate(("vrefn", "vcm"))}
     top_inner_x1 = vcm_x1 - LINE_W - SIDE_GAP - RING
     x_edge = top_inner_x1 - top_w - RING - EDGE
-    strap = Rect(x_edge, strap_y0, (plan.columns - 1) * xp + u + STREET_IN + STREET_W, strap_y1)
-    return Frame(plan, strap, buses_top, ring_inner, lines, rail_y, x_edge)
+    # the strap leaves through the row gap in the middle of the region
+    k = plan.rows // 2
+    strap_y = snap_down((plan.y(k - 1) + u + plan.y(k)) // 2)
+    streets = tuple(gap_centre(plan, c) - STREET_W // 2 for c in (-1, plan.columns - 1))
+    return Frame(plan, bus_top, ring_inner, lines, rail_y, strap_y, streets, x_edge)
 
 
 def diff_width(device):
@@ -349,74 +408,85 @@ def top_switch_width(device):
     return TOP_ROOM + STACK_M3 + STACK_OUT - STRIP_IN + diff_width(device) + TOP_ROOM
 
 
-def lane_x(plan, column, track):
-    return column * plan.x_pitch + lane_left(plan.unit, plan.tracks, track)
+def gap_centre(plan, c):
+    """Centre of the metal3 free between columns c and c + 1, the tab being on the left."""
+    return snap_down((plan.x(c) + plan.unit + BOTTOM_SURROUND + plan.x(c + 1) - TAB) // 2)
 
 
-def slots(plan, count):
-    """Left strips' centres of `count` switches under the column gaps, where no lane runs,
-    the gaps nearest the centre first; left to right."""
-    ranges = []
-    for c in range(-1, plan.columns):
-        lo = lane_x(plan, c, plan.tracks - 1) + LANE_W + R.M2_SPACE + WIRE // 2
-        hi = lane_x(plan, c + 1, 0) - R.M2_SPACE - WIRE // 2
-        ranges.append((abs(2 * (lo + hi) - 2 * plan.x2), lo, hi))
-    ranges.sort()
-    out = []
-    for _, lo, hi in ranges:
-        x = snap_down(lo + SLOT_IN)
-        while x <= hi and len(out) < count:
-            out.append(x)
-            x += SLOT_PITCH
-        if len(out) == count:
-            break
-    if len(out) < count:
-        raise ParamError(f"{count} switches do not fit under the array's column gaps")
-    return sorted(out)
+def cross_x(plan):
+    """The centre group's metal3 down over the outer buses: in the column gap left of the
+    middle column, where no lane comes down."""
+    c = plan.centre_columns[plan.centre // 2]
+    return snap_down((plan.x(c - 1) + plan.unit + plan.x(c)) // 2)
 
 
-def draw_half(f, node, units, bus_nets, switches, names):
+def draw_half(f, node, units, switches, names):
     """One node's half, drawn as node s: its units and dummies (`units`, from local_units),
-    their lanes and buses, its streets and strap, its top switch, the side lines and its bank.
-    `names` maps the ports s and pts to the node's."""
+    their lanes, shields and buses, its top plate's lines and strap, its top switch, the side
+    lines and its banks. `names` maps the ports s and pts to the node's."""
     plan = f.plan
-    u, xp, yp = plan.unit, plan.x_pitch, plan.y_pitch
+    u = plan.unit
     cell = Cell(f"half_{node}")
     ports = {}
     mid = snap_down(u // 2)
 
-    # buses below the array, slot 0 on vss
+    # BUSES below the array
+    ring = f.ring_inner
+    spans = {"centre": (plan.lane_x(plan.centre_columns[0], 0),
+                        plan.lane_x(plan.centre_columns[-1], plan.tracks - 1) + LANE_W),
+             "vss_a": (ring.x0, plan.x2 - ring.x0), "vss_b": (ring.x0, plan.x2 - ring.x0)}
+    nets = {"centre": CENTRE[node], "vss_a": "vss", "vss_b": "vss"}
+    for k, net in enumerate(OUTER[node]):
+        spans[f"outer{k}"] = (plan.x(-1) - TAB, plan.x2 - plan.x(-1) + TAB)
+        nets[f"outer{k}"] = net
     buses = {}
-    for k, net in enumerate(["vss"] + bus_nets):
-        top = f.buses_top - k * BUS_PITCH
-        x0 = f.ring_inner.x0 if net == "vss" else -xp - TAB
-        buses[net] = cell.paint("m1", Rect(x0, top - BUS_W, plan.x2 - x0, top))
-        if net != "vss":
-            cell.label(net, "m1", buses[net])
-    bus_bottom = buses[(["vss"] + bus_nets)[-1]].y0
+    for slot, (x0, x1) in spans.items():
+        top = f.bus_top[slot]
+        buses[slot] = cell.paint("m1", Rect(x0, top - BUS_W, x1, top))
+        if nets[slot] != "vss":
+            cell.label(nets[slot], "m1", buses[slot])
+    outer_bus = {net: buses[f"outer{k}"] for k, net in enumerate(OUTER[node])}
 
-    # UNITS AND LANES
-    for c in range(-1, plan.columns + 1):
-        column = sorted(i for i, cc in units if cc == c)
-        for track, i in enumerate(column):
-            net = units[(i, c)]
-            x0, y0 = c * xp, i * yp
-            v = draw_unit(cell, x0, y0, u, net is None)
-            left = lane_x(plan, c, track)
-            cell.paint("m2", Rect(v.x0, v.y0 - VIA2_EXT, left + LANE_W, v.y1 + VIA2_EXT))
-            cell.paint("m2", Rect(left, bus_bottom, left + LANE_W, v.y1 + VIA2_EXT))
-            bus = buses[net or "vss"]
-            via1(cell, left + (LANE_W - VIA1_W) // 2, bus.y0 + (BUS_W - VIA1_W) // 2)
-            if net is not None:
-                cell.paint("m4", Rect(x0 + u - BRIDGE_IN, y0 + mid - BRIDGE_W // 2,
-                                      x0 + u + STREET_IN + STREET_W, y0 + mid + BRIDGE_W // 2))
+    # UNITS AND LANES, each lane down to its bus
+    for (i, c), net in units.items():
+        x0, y0 = plan.x(c), plan.y(i)
+        v = draw_unit(cell, x0, y0, u, net is None)
+        left = plan.lane_x(c, i + 1)
+        cell.paint("m2", Rect(v.x0, v.y0 - VIA2_EXT, left + LANE_W, v.y1 + VIA2_EXT))
+        if net is None:
+            bus = buses["vss_a"]
+        elif c in plan.centre_columns:
+            bus = buses["centre"]
+        else:
+            bus = outer_bus[net]
+        cell.paint("m2", Rect(left, bus.y0, left + LANE_W, v.y1 + VIA2_EXT))
+        via1(cell, left + (LANE_W - VIA1_W) // 2, bus.y0 + (BUS_W - VIA1_W) // 2)
 
-    # TOP PLATE: a street in each column gap right of its units, up to the strap
-    for c in range(plan.columns):
-        x = c * xp + u + STREET_IN
-        cell.paint("m4", Rect(x, -BOTTOM_SURROUND, x + STREET_W, f.strap.y1))
-    cell.paint("m4", f.strap)
-    ports[names["s"]] = ("m4", Rect(f.x_edge, f.strap.y0, f.x_edge + WIRE, f.strap.y1))
+    # SHIELDS between the middle and outer columns: metal3 up to the centre shield, metal2
+    # down to the first vss bus
+    top_m3 = plan.y(plan.rows - 1) + u + BOTTOM_SURROUND + SHIELD_SPACE + SHIELD_W
+    bottom_m3 = plan.y(-1) - BOTTOM_SURROUND
+    vss_a = buses["vss_a"]
+    for c in plan.shield_gaps:
+        x = gap_centre(plan, c)
+        x0, x1 = x - SHIELD_W // 2, x + SHIELD_W // 2
+        cell.paint("m3", Rect(x0, bottom_m3, x1, top_m3))
+        cell.paint("m2", Rect(x0, vss_a.y0, x1, plan.y(plan.rows - 1) + u + BOTTOM_SURROUND))
+        via2_at(cell, x, bottom_m3 + SHIELD_W // 2)
+        via1_at(cell, x, (vss_a.y0 + vss_a.y1) // 2)
+
+    # TOP PLATE: a line along each row, streets beyond the region, the strap out left
+    left_street, right_street = f.streets
+    lines_y = [plan.y(i) + mid for i in range(plan.rows)]
+    for y in lines_y:
+        cell.paint("m4", Rect(left_street, y - ROW_LINE_W // 2, right_street + STREET_W,
+                              y + ROW_LINE_W // 2))
+    for x in f.streets:
+        cell.paint("m4", Rect(x, lines_y[0] - ROW_LINE_W // 2, x + STREET_W,
+                              lines_y[-1] + ROW_LINE_W // 2))
+    strap = cell.paint("m4", Rect(f.x_edge, f.strap_y - STRAP_W // 2, left_street + STREET_W,
+                                  f.strap_y + STRAP_W // 2))
+    ports[names["s"]] = ("m4", Rect(f.x_edge, strap.y0, f.x_edge + WIRE, strap.y1))
 
     # SIDE LINES from this bank's rails to the other's
     vrefn_x0, vrefn_x1 = f.lines["vrefn"]
@@ -428,7 +498,7 @@ def draw_half(f, node, units, bus_nets, switches, names):
 
     # TOP SWITCH beside the strap: drain up to it, source to the vrefn line, gate out left
     device = switches[TOP[node][0]]
-    y_m = snap_down((f.strap.y0 + f.strap.y1) // 2)
+    y_m = f.strap_y
     inner_x1 = vcm_x0 - SIDE_GAP - RING
     x0 = inner_x1 - TOP_ROOM - diff_width(device)
     row = draw_row(cell, "n", device["w_nm"], device["l_nm"], 1, x0,
@@ -453,30 +523,146 @@ def draw_half(f, node, units, bus_nets, switches, names):
     bottom = sides[0]
     cell.paint("m1", Rect(bottom.x1 - RING, bottom.y0, f.ring_inner.x0, bottom.y1))
 
-    # BANK below the buses
-    draw_bank(cell, f, node, switches, buses, ports)
+    # BANKS below the buses
+    draw_banks(cell, f, node, switches, buses, outer_bus, ports)
     return cell, ports
 
 
-def draw_bank(cell, f, node, switches, buses, ports):
+@dataclass
+class Bank:
+    devices: list
+    stubs: list         # rails whose port stub goes down in this bank
+    slots: list         # each switch's left strip: centre
+    cross: bool         # the centre group's metal3 comes down at its left
+
+    def stub_x(self):
+        return [self.slots[0] - STRIP_IN - STUB_PITCH * (k + 1) for k in range(len(self.stubs))]
+
+    def cross_x(self):
+        return self.slots[0] - STRIP_IN - STUB_PITCH * (len(self.stubs) + 1) - CROSS_IN
+
+    def inner_x(self, switches):
+        lefts = [x - WIRE // 2 for x in self.stub_x()] + [self.slots[0] - STRIP_IN]
+        if self.cross:
+            lefts.append(self.cross_x() - PAD)
+        last = self.slots[-1] - STRIP_IN + diff_width(switches[self.devices[-1][0]])
+        return min(lefts) - BANK_ROOM, last + BANK_ROOM
+
+
+def blocked(plan, node):
+    """x ranges where no switch's drop can rise to the outer buses: the outer columns' lanes,
+    and the centre group's metal2 over them."""
+    margin = R.M2_SPACE + PAD
+    out = [(plan.lane_x(c, 1) - margin, plan.lane_x(c, plan.tracks - 1) + LANE_W + margin)
+           for c in range(plan.columns) if c not in plan.centre_columns]
+    x = cross_x(plan)
+    half = WIRE // 2 if CENTRE[node] in OUTER[node] else CROSS_W // 2 + CROSS_SHIELD
+    out.append((x - half - margin, x + half + margin))
+    return out
+
+
+def free_x(x, ranges, step):
+    """x, or the nearest place past it in the direction of `step` outside every range."""
+    moved = True
+    while moved:
+        moved = False
+        for lo, hi in ranges:
+            if lo < x < hi:
+                x = hi if step > 0 else lo
+                moved = True
+    return x
+
+
+def slots_from(x, count, ranges, step):
+    """`count` drops SLOT_PITCH or more apart from x on, in the direction of `step`; left to
+    right."""
+    out = [free_x(x, ranges, step)]
+    while len(out) < count:
+        out.append(free_x(out[-1] + step * SLOT_PITCH, ranges, step))
+    return sorted(out)
+
+
+def place_banks(plan, node, switches):
+    """The node's banks side by side: the one that takes the centre group's metal3 with that
+    metal3 at its left, the others beyond it with BANK_GAP between the rings; a node with one
+    bank has it about the array's centre line. No drop rises through an outer column's lanes."""
+    stubs = STUBS[node]
+    ranges = blocked(plan, node)
+    banks = [Bank(devices, [net for net in stubs if stubs[net] == k], [], False)
+             for k, devices in enumerate(BANKS[node])]
+    if len(banks) == 1:
+        bank = banks[0]
+        width = len(bank.devices) * SLOT_PITCH + len(bank.stubs) * STUB_PITCH
+        start = snap_down(plan.x2 // 2 - width // 2 + len(bank.stubs) * STUB_PITCH)
+        bank.slots = slots_from(start, len(bank.devices), ranges, 1)
+        return banks
+    left, centre, right = banks
+    centre.cross = True
+    centre.slots = slots_from(cross_x(plan) + CROSS_IN + STUB_PITCH * (len(centre.stubs) + 1)
+                              + STRIP_IN, len(centre.devices), ranges, 1)
+    assert centre.cross_x() == cross_x(plan)
+    c0, c1 = centre.inner_x(switches)
+    last = c0 - 2 * RING - BANK_GAP - BANK_ROOM + STRIP_IN \
+        - diff_width(switches[left.devices[-1][0]])
+    left.slots = slots_from(last, len(left.devices), ranges, -1)
+    right.slots = slots_from(c1 + 2 * RING + BANK_GAP + BANK_ROOM + STRIP_IN
+                             + STUB_PITCH * len(right.stubs), len(right.devices), ranges, 1)
+    return banks
+
+
+def draw_banks(cell, f, node, switches, buses, outer_bus, ports):
     plan = f.plan
-    devices = BANK[node]
+    banks = place_banks(plan, node, switches)
     bank_top = f.ring_inner.y0 - RING
     rails = RAILS[node]
     rail_y = {net: bank_top - RAIL_TOP - k * RAIL_PITCH for k, net in enumerate(rails)}
     assert all(rail_y[net] == f.rail_y[net] for net in f.rail_y)
     y_top = rail_y[rails[-1]] - DEVICE_GAP
-    xs = slots(plan, len(devices))
-    stubs = STUBS[node]
-    stub_x = [xs[0] - STRIP_IN - STUB_PITCH * (k + 1) for k in range(len(stubs))]
+    local_y = bank_top - LOCAL_TOP
 
-    # vrefn and vcm reach the side lines on both sides, the other rails span the bank
+    # the centre group onto an outer bus of its own net, or over the outer buses to its bank
+    centre = buses["centre"]
+    net = CENTRE[node]
+    local = {}
+    x = cross_x(plan)
+    if net in outer_bus:
+        bus = outer_bus[net]
+        for b in (centre, bus):
+            via1_at(cell, x, (b.y0 + b.y1) // 2)
+        cell.paint("m2", Rect(x - WIRE // 2, (bus.y0 + bus.y1) // 2, x + WIRE // 2,
+                              (centre.y0 + centre.y1) // 2))
+    else:
+        y_bus = (centre.y0 + centre.y1) // 2
+        via1_at(cell, x, y_bus)
+        via2_at(cell, x, y_bus)
+        via2_at(cell, x, local_y)
+        via1_at(cell, x, local_y)
+        cell.paint("m3", Rect(x - CROSS_W // 2, local_y - CROSS_W // 2, x + CROSS_W // 2,
+                              y_bus + CROSS_W // 2))
+        # metal2 shield over the outer buses, from vss bus to vss bus
+        first, last = buses["vss_a"], buses["vss_b"]
+        half = CROSS_W // 2 + CROSS_SHIELD
+        cell.paint("m2", Rect(x - half, last.y0, x + half, first.y1))
+        for b in (first, last):
+            for side in (-1, 1):
+                via1_at(cell, x + side * (half - WIRE // 2 - VIA1_EXT), (b.y0 + b.y1) // 2)
+        local[net] = (x, local_y)
+
+    # rails: vrefn and vcm from side line to side line, the others over what they serve
     vrefn_x0, vrefn_x1 = f.lines["vrefn"]
     vcm_x0, _ = f.lines["vcm"]
     spans = {"vrefn": (vrefn_x0, plan.x2 - vrefn_x0), "vcm": (vcm_x0, plan.x2 - vcm_x0)}
-    last_x = xs[-1] - STRIP_IN + diff_width(switches[devices[-1][0]])
+    reach = {net: [] for net in rails}
+    for bank in banks:
+        for net, x in zip(bank.stubs, bank.stub_x()):
+            reach[net].append(x)
+        for (name, bottom, other, gate), x in zip(bank.devices, bank.slots):
+            if other in reach:
+                reach[other].append(x - STRIP_IN + diff_width(switches[name]) - STRIP_IN)
     for net in rails:
-        x0, x1 = spans.get(net, (min(stub_x) - WIRE, last_x))
+        if net not in spans:
+            spans[net] = (min(reach[net]) - WIRE, max(reach[net]) + WIRE)
+        x0, x1 = spans[net]
         cell.paint("m3", Rect(x0, rail_y[net] - RAIL_W // 2, x1, rail_y[net] + RAIL_W // 2))
     line_x = (vrefn_x0 + vrefn_x1) // 2
     for x in (line_x, plan.x2 - line_x):
@@ -484,31 +670,41 @@ def draw_bank(cell, f, node, switches, buses, ports):
 
     # SWITCHES, hanging from y_top with their gates below
     gates = {}
-    placed = []
-    for (name, bottom, other, gate), x in zip(devices, xs):
-        device = switches[name]
-        row = flipped(cell, "n", device["w_nm"], device["l_nm"], 1, x - STRIP_IN, y_top)
-        left, right = row.sd_m1
-        placed.append(row)
-        # the bottom plate's drop from its bus
-        x_left = middle(left)[0]
-        bus = buses[bottom]
-        via1(cell, x_left - VIA1_W // 2, bus.y0 + (BUS_W - VIA1_W) // 2)
-        via1(cell, x_left - VIA1_W // 2, y_top - STRIP_VIA - VIA1_W // 2)
-        cell.paint("m2", Rect(x_left - WIRE // 2, y_top - STRIP_VIA - PAD, x_left + WIRE // 2,
-                              bus.y1))
-        # the other side: strapped to the bottom plate, or up to its rail
-        if other == bottom:
-            cell.paint("m1", Rect(left.x0, y_top, right.x1, y_top + DUMMY_STRAP))
-        else:
-            x_right = middle(right)[0]
-            via1(cell, x_right - VIA1_W // 2, y_top - STRIP_VIA - VIA1_W // 2)
-            cell.paint("m2", Rect(x_right - WIRE // 2, y_top - STRIP_VIA - PAD, x_right + WIRE // 2,
-                                  rail_y[other]))
-            via2(cell, x_right - VIA2_W // 2, rail_y[other] - VIA2_W // 2, vertical=True)
-        gx, gy = middle(row.gate_m1)
-        via1_at(cell, gx, gy)
-        gates.setdefault(gate, []).append((gx, gy))
+    local_x = {}
+    for bank in banks:
+        for (name, bottom, other, gate), x in zip(bank.devices, bank.slots):
+            device = switches[name]
+            row = flipped(cell, "n", device["w_nm"], device["l_nm"], 1, x - STRIP_IN, y_top)
+            left, right = row.sd_m1
+            # the bottom plate's drop from its bus
+            x_left = middle(left)[0]
+            if bottom in local:
+                y_from = local_y
+                local_x.setdefault(bottom, []).append(x_left)
+            else:
+                y_from = (outer_bus[bottom].y0 + outer_bus[bottom].y1) // 2
+            via1_at(cell, x_left, y_from)
+            via1(cell, x_left - VIA1_W // 2, y_top - STRIP_VIA - VIA1_W // 2)
+            cell.paint("m2", Rect(x_left - WIRE // 2, y_top - STRIP_VIA - PAD, x_left + WIRE // 2,
+                                  y_from + WIRE // 2))
+            # the other side: strapped to the bottom plate, or up to its rail
+            if other == bottom:
+                cell.paint("m1", Rect(left.x0, y_top, right.x1, y_top + DUMMY_STRAP))
+            else:
+                x_right = middle(right)[0]
+                via1(cell, x_right - VIA1_W // 2, y_top - STRIP_VIA - VIA1_W // 2)
+                cell.paint("m2", Rect(x_right - WIRE // 2, y_top - STRIP_VIA - PAD,
+                                      x_right + WIRE // 2, rail_y[other]))
+                via2(cell, x_right - VIA2_W // 2, rail_y[other] - VIA2_W // 2, vertical=True)
+            gx, gy = middle(row.gate_m1)
+            via1_at(cell, gx, gy)
+            gates.setdefault(gate, []).append((gx, gy))
+
+    # the centre group's local bus, from its metal3 to its drops
+    for net, xs in local_x.items():
+        x, y = local[net]
+        cell.paint("m1", Rect(min(xs + [x]) - WIRE // 2, y - BUS_W // 2, max(xs + [x]) + WIRE // 2,
+                              y + BUS_W // 2))
 
     # gate rails for gates shared by several switches
     lowest = min(gy for points in gates.values() for _, gy in points) - WIRE // 2
@@ -522,16 +718,17 @@ def draw_bank(cell, f, node, switches, buses, ports):
             via2_at(cell, x, y)
     floor = min(list(gate_rail.values()) + [lowest]) - RAIL_W // 2 - BANK_ROOM
 
-    inner = Rect(min(stub_x) - WIRE // 2 - BANK_ROOM, floor,
-                 max(row.diff.x1 for row in placed) + BANK_ROOM, bank_top)
-    draw_ring(cell, "ptap", inner, RING)
-    edge = inner.y0 - RING - EDGE
+    inners = []
+    for bank in banks:
+        x0, x1 = bank.inner_x(switches)
+        inners.append(draw_ring(cell, "ptap", Rect(x0, floor, x1, bank_top), RING)[0])
+    edge = floor - RING - EDGE
 
     # gates down to the edge, to their rail, or to the ring
     for net, points in gates.items():
         for k, (x, y) in enumerate(points):
             if net == "vss":
-                bottom = inner.y0 - RING // 2
+                bottom = floor - RING // 2
                 via1_at(cell, x, bottom)
                 cell.paint("m2", Rect(x - WIRE // 2, bottom - WIRE // 2, x + WIRE // 2, y))
             elif net in gate_rail and k > 0:
@@ -541,35 +738,48 @@ def draw_bank(cell, f, node, switches, buses, ports):
                 ports[net] = ("m2", Rect(x - WIRE // 2, edge, x + WIRE // 2, edge + WIRE))
 
     # rails out to the edge
-    for net, x in zip(stubs, stub_x):
-        via2(cell, x - VIA2_W // 2, rail_y[net] - VIA2_W // 2, vertical=True)
-        cell.paint("m2", Rect(x - WIRE // 2, edge, x + WIRE // 2, rail_y[net]))
-        ports[net] = ("m2", Rect(x - WIRE // 2, edge, x + WIRE // 2, edge + WIRE))
+    for bank in banks:
+        for net, x in zip(bank.stubs, bank.stub_x()):
+            via2(cell, x - VIA2_W // 2, rail_y[net] - VIA2_W // 2, vertical=True)
+            cell.paint("m2", Rect(x - WIRE // 2, edge, x + WIRE // 2, rail_y[net]))
+            ports[net] = ("m2", Rect(x - WIRE // 2, edge, x + WIRE // 2, edge + WIRE))
     if node == "s":
-        ports["vss"] = ("m1", cell.paint("m1", Rect(inner.x0 - RING, edge, inner.x1 + RING,
-                                                     inner.y0 - RING)))
+        bottom = inners[len(inners) // 2]
+        ports["vss"] = ("m1", cell.paint("m1", Rect(bottom.x0, edge, bottom.x1, bottom.y0)))
 
 
 # DRAW
+
+def draw_centre_shield(cell, plan):
+    """Metal3 and metal4 on vss along the gap between the regions, across the whole array."""
+    u = plan.unit
+    y3 = plan.y(plan.rows - 1) + u + BOTTOM_SURROUND + SHIELD_SPACE
+    x0 = plan.x(-1) - TAB
+    cell.paint("m3", Rect(x0, y3, plan.x2 - x0, y3 + SHIELD_W))
+    y_mid = plan.y2 // 2
+    cell.paint("m4", Rect(x0, y_mid - CENTRE_M4_W // 2, plan.x2 - x0, y_mid + CENTRE_M4_W // 2))
+    for c in range(-1, plan.columns):
+        x = gap_centre(plan, c)
+        for xv in (x, plan.x2 - x):
+            via3_at(cell, xv, y3 + SHIELD_W // 2)
+
 
 def draw(name, schematic_path):
     """The network: node s's half as drawn, node r's the same drawing turned half a turn about
     the array's centre, so that both top plates have the same surroundings."""
     read = sizes(schematic_path)
-    rows, columns = grid(sum(n for k, n in read.units.items() if k in CAPS) // 2)
-    plan = Plan(read.unit_nm, rows, columns)
+    per_node = sum(node_groups(read.units, "s").values())
+    rows, columns, centre = grid(per_node, read.units["CW"])
+    plan = Plan(read.unit_nm, rows, columns, centre)
     where = placement(plan, read.units)
-    bottoms = {node: [net for _, (n, net) in sorted(CAPS.items()) if n == node] for node in TOP}
-    # both halves have as many bus slots as the node with more groups
-    slot_count = 1 + max(len(nets) for nets in bottoms.values())
     top_w = max(top_switch_width(read.switches[TOP[node][0]]) for node in TOP)
-    f = frame(plan, slot_count, top_w)
+    f = frame(plan, top_w)
 
     cell = Cell(name)
     ports = {}
     for node in TOP:
-        half, half_ports = draw_half(f, node, local_units(plan, where, node), bottoms[node],
-                                     read.switches, {"s": node, "pts": TOP[node][1]})
+        half, half_ports = draw_half(f, node, local_units(plan, where[node]), read.switches,
+                                     {"s": node, "pts": TOP[node][1]})
         turn = (lambda r: r) if node == "s" else plan.turn
         for layer, r in half.shapes:
             cell.paint(layer, turn(r))
@@ -579,11 +789,10 @@ def draw(name, schematic_path):
             if net in ports:
                 raise ValueError(f"port {net} drawn twice")
             ports[net] = (layer, turn(r))
+    draw_centre_shield(cell, plan)
     draw_ring(cell, "ptap", f.ring_inner, RING)
 
     for net in PORTS:
         cell.port(net, *ports[net])
     cell.mark("array", f.ring_inner)
     return cell
-
-

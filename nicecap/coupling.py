@@ -1,0 +1,65 @@
+import re
+from pathlib import Path
+
+SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}   # SPICE suffix: to fF
+VALUE_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+
+
+class CouplingError(RuntimeError):
+    """A netlist that is missing, has no such subcircuit, or holds a capacitor it cannot read."""
+
+
+def femtofarads(text):
+    m = VALUE_RE.match(text)
+    if not m:
+        raise CouplingError(f"{text!r} is not a capacitance")
+    suffix = m.group(2).lower()
+    unit = suffix[:1]
+    if unit not in SCALE or suffix[1:] not in ("", "f"):
+        raise CouplingError(f"{text!r} is not a capacitance")
+    return float(m.group(1)) * SCALE[unit]
+
+
+def read(path, cell):
+    """{frozenset({net, net}): fF} of the two-terminal capacitors in subcircuit `cell` of an
+    extracted netlist, parallel ones summed."""
+    path = Path(path)
+    if not path.is_file():
+        raise CouplingError(f"no netlist {path}")
+    lines = path.read_text().splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines)
+                     if line.split()[:2] == [".subckt", cell])
+    except StopIteration:
+        raise CouplingError(f"{path} has no .subckt {cell}") from None
+    caps = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if words[:1] == [".ends"]:
+            return caps
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise CouplingError(f"{path}: {line!r} is not a capacitor line")
+        a, b = words[1], words[2]
+        if a == b:
+            continue
+        key = frozenset((a, b))
+        caps[key] = caps.get(key, 0.0) + femtofarads(words[3])
+    raise CouplingError(f"{path}: .subckt {cell} has no .ends")
+
+
+def between(caps, net, others):
+    """fF from `net` to every net of `others`, together."""
+    return sum(c for pair, c in caps.items() if net in pair and (pair - {net}) <= set(others))
+
+
+def over(caps, nets, others, limit_fF):
+    """{net: fF} of the nets of `nets` whose coupling to `others` is more than limit_fF."""
+    out = {}
+    for net in nets:
+        c = between(caps, net, others)
+        if c > limit_fF:
+            out[net] = c
+    return out
+
