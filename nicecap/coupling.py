@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}   # SPICE suffix: to fF
+FET_RE = re.compile(r"[np]fet")
 VALUE_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -63,3 +64,36 @@ def over(caps, nets, others, limit_fF):
             out[net] = c
     return out
 
+
+
+def junctions(path, cell):
+    """{net: [um2, um]} of the drain and source junctions of the transistors in subcircuit
+    `cell` of an extracted netlist: each device's ad and pd on its drain's net, as and ps on
+    its source's."""
+    path = Path(path)
+    if not path.is_file():
+        raise CouplingError(f"no netlist {path}")
+    lines = path.read_text().splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines)
+                     if line.split()[:2] == [".subckt", cell])
+    except StopIteration:
+        raise CouplingError(f"{path} has no .subckt {cell}") from None
+    out = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if words[:1] == [".ends"]:
+            return out
+        if len(words) < 6 or words[0][0] not in "xXmM" or not FET_RE.search(words[5]):
+            continue
+        values = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            try:
+                a, p = float(values[area]), float(values[perimeter])
+            except (KeyError, ValueError):
+                raise CouplingError(f"{path}: {line!r} has no readable {area} and "
+                                    f"{perimeter}") from None
+            total = out.setdefault(net, [0.0, 0.0])
+            total[0] += a
+            total[1] += p
+    raise CouplingError(f"{path}: .subckt {cell} has no .ends")

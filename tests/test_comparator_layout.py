@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nicecap import magic
+from nicecap import coupling, magic
 from nicecap.__main__ import main
 from nicecap.blocks import comparator
 from nicecap.geometry import Rect, bbox, nm
@@ -147,8 +147,8 @@ def test_every_gate_drawn_is_a_schematic_device_or_a_dummy():
     finger = (nm(pair["w_um"]) // fingers, nm(pair["l_um"]))
     # the pair's fingers and its two dummies, which its schematic holds too
     expected[("p", *finger)] += 2 * fingers + 2
-    # the latch's own dummies, one at each end of its two rows
-    for name in ("MLA", "MLB", "MNA", "MNB"):
+    # the latch nfets' own dummies, one at the outer end of each; the latch pfets have none
+    for name in ("MNA", "MNB"):
         expected[(devices[name]["kind"][0], devices[name]["w_nm"], devices[name]["l_nm"])] += 1
     assert gates(comparator.draw("comparator", SCH)) == expected
 
@@ -284,3 +284,29 @@ def test_rule_script_holds_the_comparator_and_sees_a_missing_ring(drawn, tmp_pat
     code, out = intent(built(open_ring, tmp_path))
     assert code == 1, out
     assert "nfet gate at" in out and "is not inside a closed p-tap ring" in out, out
+
+
+# EXTRACTED
+
+@pytest.fixture(scope="module")
+def extracted(drawn):
+    """signoff's extraction of the comparator as drawn now: junctions and capacitance of each
+    net. Needs `make build` for the rest of build/mag."""
+    magic.build(drawn[0], ROOT / "build/mag")
+    p = subprocess.run(["signoff", "extract", "signoff/cacc.toml", "comparator"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    path = ROOT / "build/extracted/comparator.spice"
+    caps = coupling.read(path, "comparator")
+    return coupling.junctions(path, "comparator"), caps
+
+
+@pytest.mark.parametrize("a, b", PAIRS)
+def test_mirrored_nets_extract_alike(extracted, a, b):
+    # Junctions 3 % larger on xp than on xn moved the trip points by about 2.5 mV.
+    junctions, caps = extracted
+    area = {net: junctions.get(net, [0.0, 0.0]) for net in (a, b)}
+    assert area[a] == pytest.approx(area[b], rel=0.005, abs=1e-6)
+    total = {net: sum(c for pair, c in caps.items() if net in pair) for net in (a, b)}
+    assert total[a] > 0
+    assert total[a] == pytest.approx(total[b], rel=0.02)

@@ -1,6 +1,6 @@
 import pytest
 
-from nicecap.coupling import CouplingError, between, femtofarads, over, read
+from nicecap.coupling import CouplingError, between, femtofarads, junctions, over, read
 
 NETLIST = """* net, extracted
 .subckt other a b
@@ -72,3 +72,42 @@ def test_missing_netlist_or_cell_is_refused(netlist, tmp_path):
         read(tmp_path / "none.spice", "net")
     with pytest.raises(CouplingError, match="no .subckt nocell"):
         read(netlist, "nocell")
+
+
+FETS = """* fets, extracted
+.subckt fets a b c vdd
+X0 a b c vdd sky130_fd_pr__pfet_01v8 ad=2 pd=9 as=1.5 ps=8 w=1 l=0.15
+X1 c b a vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0 ps=0 w=1 l=0.15
+X2 a b c vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+C0 a c 1f
+.ends
+"""
+
+
+def test_junctions_add_on_each_net(tmp_path):
+    path = tmp_path / "fets.spice"
+    path.write_text(FETS)
+    out = junctions(path, "fets")
+    assert out["a"] == pytest.approx([2.0, 9.0])
+    assert out["c"] == pytest.approx([2.0, 11.0])
+    assert "b" not in out
+
+
+@pytest.mark.parametrize("old, new", [("ad=0.5 ", ""), ("pd=3", "pd=3u"), ("ps=0 ", "ps= ")])
+def test_junctions_garbled_device_is_refused(tmp_path, old, new):
+    path = tmp_path / "fets.spice"
+    path.write_text(FETS.replace(old, new))
+    with pytest.raises(CouplingError, match="no readable"):
+        junctions(path, "fets")
+
+
+def test_junctions_missing_netlist_cell_or_end_is_refused(tmp_path):
+    path = tmp_path / "fets.spice"
+    path.write_text(FETS)
+    with pytest.raises(CouplingError, match="no netlist"):
+        junctions(tmp_path / "none.spice", "fets")
+    with pytest.raises(CouplingError, match="no .subckt nocell"):
+        junctions(path, "nocell")
+    path.write_text(FETS.replace(".ends\n", ""))
+    with pytest.raises(CouplingError, match="has no .ends"):
+        junctions(path, "fets")

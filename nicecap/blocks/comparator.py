@@ -207,11 +207,15 @@ def draw(name, schematic_path):
     p1_inner_y1 = -NWELL_GAP - RING_NM
     mt_top = p1_inner_y1 - ROW_Y
     bars_y = mt_top - d["MT"]["w_nm"]
-    mla = row(pt, "p", d["MLA"], 0, drop_x, bars_y, "down", dummies="left", twin=True)
+    # MLA and MLB carry no dummy gate. A dummy shorted to xp or xn extracts with unequal
+    # junction areas on the two sides, where the geometry is mirrored, and the latch reads
+    # the difference as offset. The ring keeps the room a dummy would take.
+    mla = row(pt, "p", d["MLA"], 0, drop_x, bars_y, "down", twin=True)
+    room = row(None, "p", d["MLA"], 0, drop_x, bars_y, "down", dummies="left")
     mt = row(pt, "p", d["MT"], 1, 0, bars_y, "down")
     op_x = centre(mla.sd_m1[1])
-    gate_link_x = 2 * drop_x - op_x             # over the dummy's outer strip
-    p1 = Rect(mla.diff.x0 - ROW_X, bars_y - ROW_Y, -(mla.diff.x0 - ROW_X), p1_inner_y1)
+    gate_link_x = 2 * drop_x - op_x
+    p1 = Rect(room.diff.x0 - ROW_X, bars_y - ROW_Y, -(room.diff.x0 - ROW_X), p1_inner_y1)
     if max(mla.diff.y1, mt.diff.y1) + ROW_Y > p1.y1:
         raise ParamError("MLA and MLB are longer than MT")
     draw_ring(cell, "ntap", p1, RING_NM)
@@ -220,10 +224,7 @@ def draw(name, schematic_path):
     for side in (p1_outer.x0, p1.x1):
         cell.paint("m1", Rect(side, p1_outer.y1, side + RING_NM, 0))
 
-    # each dummy gate to its own strips, so that the dummy is shorted whole; MT's source
-    # to the ring
-    pad = mla.dummy_m1[0]
-    pt.paint("m1", Rect(pad.x0, mla.diff.y1 - 100, pad.x1, pad.y0), twin=True)
+    # MT's source to the ring
     s = mt.sd_m1[0]
     pt.paint("m1", Rect(s.x0, s.y1, s.x1, p1.y1))
     # guards on vdd either side of MT, in local interconnect and metal1, so that MLA and MLB
