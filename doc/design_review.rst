@@ -174,7 +174,11 @@ narrow case, and low where nothing in the design changes.
        2.8 mV at the comparator, or a network with k nearer 1.
      - The comparator bench through the network over 40 samples; the model's
        threshold tests with the referred offset.
-     - not built yet
+     - comparators met under the combined models on the extracted netlists: offset sigma
+       4.68 mV (V_hi) and 3.61 mV (V_lo) referred to w^ over 40 samples, k = 0.473
+       (``signoff sim signoff/cacc.toml comparator``, layout of commit 26bd332); under the
+       classic library 5.41 mV and 4.51 mV, so comp_offset_hi stands pending as a classic
+       row; the model's threshold tests with the measured sigma not run yet
    * - R16
      - The CI budget came from a probe without comparators, look-ahead network or
        logic.
@@ -206,7 +210,12 @@ narrow case, and low where nothing in the design changes.
        bench at reltol 1e-5.
      - Rows comp_trip_hi and comp_trip_lo through the network at every corner;
        the transfer bench's decision check.
-     - not built yet
+     - met for the comparators: both inputs on networks of 28 units a node with every
+       bottom plate on vcm when deciding; trip errors at most 2.81 mV under the combined
+       models and 3.72 mV under the classic library at every corner on the extracted
+       netlists, with 110 to 183 mV of kick on node s (layout of commit 26bd332); a
+       first layout with dummies on xp and xn extracted unequally and reached 5.27 mV at
+       ff_hot; the transfer bench's decision check not built yet
    * - R19
      - At tau = 5 an input inside 8 U_lim that holds w near +0.25 V at g = 1 and
        then steps by 8 U_lim drives \|w\| to 0.352 V, past V_max; the overload input
@@ -301,8 +310,10 @@ narrow case, and low where nothing in the design changes.
      - The comparator bench through the network over 40 samples.
      - the comparator's pfet pair is ``diffpair_p``, 120 / 0.5 um a side (1.11 mV under
        the combined models and 1.18 mV under the classic library over 40 samples, the
-       pair alone, commit 15e7c18); the comparator's own rows stand in the comparator's
-       step
+       pair alone, commit 15e7c18); with k = 0.473 the comparator meets its offset rows
+       under the combined models (4.68 mV and 3.61 mV) and misses comp_offset_hi under
+       the classic library (5.41 mV, pending); the pair's share is 2.35 mV of it and the
+       latch pfets' 2.1 mV; a network with k nearer 1 not tried
    * - R28
      - 140 cycles x 45 runs at 350 transistors, with the op-amp's sign-off, is about
        366 CPU-min, 66 minutes on 8 cores.

@@ -8,7 +8,7 @@ T {comparator: pmos-input StrongARM with a NOR set-reset latch. st high evaluate
 connects tp to vdd, the pair x1 (120 / 0.5 um a side) charges xp and xn, the latch pfets MLA and MLB pass them to op and on,
 and MNA and MNB regenerate. st low resets tp, xp, xn, op and on to vss, so that every decision starts from the
 same state and the inputs, which float on the look-ahead network, get back the charge that the last one took. q goes high when inp > inn and holds until the next
-decision; rst clears q. The latch pfets (8 / 0.15 um) set most of the offset. MSN is long, so that the tail turns on over
+decision; rst clears q. The pair and the latch pfets (8 / 0.15 um) set the offset in about equal parts. MSN is long, so that the tail turns on over
 a few ns: the pair's kick then reaches both inputs while the network's bottom plates are still held by their switches,
 and the two nodes, whose switches match only below a few hundred MHz, take it alike.} -300 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -700 0 0 {name=p1 lab=inp}

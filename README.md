@@ -23,6 +23,11 @@ every corner and over the samples. The control logic's own gates (`inv1`, `inv4`
 `nor2` and the reset flip-flop `dffr`, drawn by `nicecap/blocks/gates.py` from their schematics
 on one cell height so that they abut; datasheet in `doc/gates.md`) pass DRC, LVS and
 extraction as cells of `signoff/cacc.toml` and their truth-table bench at every corner.
+The two dynamic comparators at V_hi and V_lo with their look-ahead networks (`comparator`,
+`lookahead_hi` and `lookahead_lo`, drawn by `nicecap/blocks/comparator.py` and
+`nicecap/blocks/lookahead.py`; datasheet in `doc/comparator.md`) pass DRC, LVS and extraction
+and meet the four comparator rows on the extracted netlists at every corner and over the
+samples.
 Everything not yet built or not yet met is listed, with its reason, in `signoff/pending`.
 
 Two model sets: signoff simulates with the kit's combined models, and the users named the
