@@ -312,8 +312,8 @@ narrow case, and low where nothing in the design changes.
        the combined models and 1.18 mV under the classic library over 40 samples, the
        pair alone, commit 15e7c18); with k = 0.473 the comparator meets its offset rows
        under the combined models (4.68 mV and 3.61 mV) and misses comp_offset_hi under
-       the classic library (5.41 mV, pending); the pair's share is 2.35 mV of it and the
-       latch pfets' 2.1 mV; a network with k nearer 1 not tried
+       the classic library (5.41 mV, pending); the pair's share is 2.26 mV of it, the latch
+       pfets' 2.1 mV and the reset nfets' 1.1 mV; a network with k nearer 1 not tried
    * - R28
      - 140 cycles x 45 runs at 350 transistors, with the op-amp's sign-off, is about
        366 CPU-min, 66 minutes on 8 cores.

@@ -98,12 +98,17 @@ network's bottom plates are still held by their switches, and the two nodes take
 
 A gate-voltage probe at tt (a 10 mV source in series with one device's gate, the bench's
 first segment) gives the trip shift referred to w^ per mV at each gate. The pair gives 2.14
-(1/k), the latch pfets 0.28 (hi) and 0.22 (lo), the latch nfets 0.005. With the kit's
-Vth matching coefficient the pair's part is 2.35 mV and the latch pfets' 2.1 mV. Longer latch
-pfets are worse: at 8 / 0.3 um the latch pfets give 1.66 per mV and at 8 / 0.5 um 2.87,
-because they then turn on late and carry the gain. A latch pfet twice as wide gives 0.31 per
-mV, so its share drops only by a fifth. These runs were plain ngspice decks outside the
-project, made from the bench with the schematic netlists.
+(1/k), the latch pfets 0.28 (hi) and 0.22 (lo), the reset nfets on xp and xn 0.059, those on op
+and on 0.02, and the latch nfets 0.005. The reset nfets count because the strobe falls slowly,
+so they still pull on xp and xn while the tail turns on. With the kit's Vth matching
+coefficients the pair's part is 2.26 mV, the latch pfets' 2.1 mV and the reset nfets' 1.0 and
+0.4 mV, 3.3 mV together against the 4.68 mV of the bench's 40 samples. The rest is not
+explained yet (`tests/test_comparator_hand.py` lists it as a miss). Longer latch pfets are
+worse: at 8 / 0.3 um they give 1.66 per mV and at 8 / 0.5 um 2.87, because they then turn on
+late and carry the gain. A latch pfet twice as wide gives 0.31 per mV, so its share drops only
+by a fifth. The probes of the latch were plain ngspice decks outside the project, made from
+the bench with the schematic netlists. The tests run the same probe of the pair, the latch
+pfets and the reset nfets.
 
 ## Layout
 
@@ -157,8 +162,9 @@ than the 11 % that one sigma of a 40-sample estimate spans. Both offsets are tig
 
 The hand checks in `tests/test_comparator_hand.py` hold the network gain k against 14 / 28
 (k = 0.473 at tt on the schematic), the trip shift of a 2 mV pair mismatch against 2 mV / k,
-and the offset sigma against the kit's Vth coefficient through the measured latch
-sensitivity.
+and the offset sigma against the kit's Vth coefficients through the measured sensitivities.
+The last fails only on a factor of 2. Within its first band (0.7 to 1.4 of the hand figure) it
+is a listed miss, at 1.43.
 
 ## Timing that the block must give
 
@@ -210,5 +216,5 @@ Two figures miss under the classic library:
   them at 1 MHz. It is no row of the specification and stands here and in the review.
 
 Neither can be bought back by the latch alone. Longer latch pfets raise their share of the
-offset, wider ones lower it by a fifth and add current. The pair's share, 2.35 mV referred to
+offset, wider ones lower it by a fifth and add current. The pair's share, 2.26 mV referred to
 w^, is set by k = 0.473. A network that hands the comparator more of w^ would relax both.
