@@ -135,6 +135,9 @@ signoff/cacc.toml comparator`, layout of commit 26bd332), the combined models. T
 have no mismatch. The decision time runs from the strobe to on crossing vdd / 2, 5 mV of w^
 above the level. The current is that of both comparators, two decisions each, at a 1 MHz
 clock. The kick is the rise of node s at V_hi during the first decision.
+A corner run (36.6 us, 122 cycles of 300 ns) costs 10.0 CPU-min at tt, about 5 s a cycle, and
+a sample run (the first search segment, 2.99 us) 47 to 62 s (the classic runner, on a loaded
+machine). The cost is the accuracy control at reltol 1e-5: a TMAX of 5 ns in place of the default left it at 9.9 CPU-min.
 
 | corner | trip_err_hi (mV) | trip_err_lo (mV) | decision hi / lo (ns) | current (uA) | kick (mV) |
 |---|---|---|---|---|---|
