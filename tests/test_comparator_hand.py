@@ -13,6 +13,7 @@ PAIR_W_UM, PAIR_L_UM = 120, 0.5    # a side of the comparator's pair, xschem/com
 LATCH_W_UM, LATCH_L_UM = 8, 0.15   # each latch pfet
 PAIR_SHIFT_mV = 2.0
 LATCH_SHIFT_mV = 10.0
+RESET_SHIFT_mV = 100.0
 
 GAIN_DECK = """* node s of the network at V_hi against w, the comparator held in reset
 .lib {lib} tt
@@ -92,16 +93,19 @@ def gain(tmp_path_factory):
 @pytest.fixture(scope="module")
 def shifts(tmp_path_factory):
     """The first segment's trip error of both comparators, as drawn, with 2 mV in series with
-    the pair's inn gate, and with 10 mV in series with one latch pfet's gate."""
+    the pair's inn gate, with 10 mV in series with one latch pfet's gate, and with 100 mV in
+    series with the gate of xp's reset nfet."""
     base = tmp_path_factory.mktemp("shift")
     pair = comparator_with(base, "pair", "x1 xp xn inp inn tp vdd diffpair_pfet",
                            "x1 xp xn inp innk tp vdd diffpair_pfet",
                            f"Vk innk inn {PAIR_SHIFT_mV}m")
     latch = comparator_with(base, "latch", "XMLA op on xp vdd", "XMLA op onk xp vdd",
                             f"Vk onk on {LATCH_SHIFT_mV}m")
+    reset = comparator_with(base, "reset", "XMRXP xp stbr vss vss", "XMRXP xp stbrk vss vss",
+                            f"Vk stbrk stbr {RESET_SHIFT_mV}m")
     out = {}
     for name, netlist in (("drawn", ROOT / "build/spice/comparator.spice"), ("pair", pair),
-                          ("latch", latch)):
+                          ("latch", latch), ("reset", reset)):
         folder = base / name
         folder.mkdir()
         out[name] = run(bench_deck(netlist), folder)
@@ -122,6 +126,14 @@ def test_trip_shift_of_a_known_pair_mismatch(gain, shifts):
     for level in ("hi", "lo"):
         shift = shifts["pair"][f"offset_{level}_mv"] - shifts["drawn"][f"offset_{level}_mv"]
         assert 0.8 < shift / hand < 1.25, (level, shift, hand)
+
+
+def test_reset_nfets_are_off_before_the_tail_turns_on(shifts):
+    # On the slow stb the reset nfets still pulled xp and xn down while the tail turned on,
+    # and their gates moved the trip by 0.059 mV of w^ per mV. On stbr they are off by then.
+    for level in ("hi", "lo"):
+        shift = shifts["reset"][f"offset_{level}_mv"] - shifts["drawn"][f"offset_{level}_mv"]
+        assert abs(shift) / RESET_SHIFT_mV < 0.02, (level, shift)
 
 
 def test_referred_offset_against_the_kit_coefficient(gain, shifts):

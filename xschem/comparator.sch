@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: pmos-input StrongARM with a NOR set-reset latch. st high evaluates: stb falls, the tail MT
-connects tp to vdd, the pair x1 (120 / 0.5 um a side) charges xp and xn, the latch pfets MLA and MLB pass them to op and on,
-and MNA and MNB regenerate. st low resets tp, xp, xn, op and on to vss, so that every decision starts from the
+T {comparator: pmos-input StrongARM with a NOR set-reset latch. st high evaluates: stbr falls at once and turns
+the reset nfets off, then the slow stb falls and the tail MT connects tp to vdd, the pair x1 (120 / 0.5 um a side) charges xp and xn, the latch pfets MLA and MLB pass them to op and on,
+and MNA and MNB regenerate. st low resets tp, xp, xn, op and on to vss through the nfets on stbr, so that every decision starts from the
 same state and the inputs, which float on the look-ahead network, get back the charge that the last one took. q goes high when inp > inn and holds until the next
 decision; rst clears q. The pair and the latch pfets (8 / 0.15 um) set the offset in about equal parts. MSN is long, so that the tail turns on over
 a few ns: the pair's kick then reaches both inputs while the network's bottom plates are still held by their switches,
@@ -43,6 +43,30 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=stb}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=st}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MRSP
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l103 lab=stbr}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l104 lab=st}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l106 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MRSN
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l107 lab=stbr}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l108 lab=st}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l110 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MT
 L=0.15
 W=16
@@ -119,7 +143,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 1 {name=l43 lab=tp}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l44 lab=stb}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l44 lab=stbr}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l46 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MRXP
@@ -131,7 +155,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 170 0 1 {name=l47 lab=xp}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l48 lab=stb}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l48 lab=stbr}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l50 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MRXN
@@ -143,7 +167,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 170 0 1 {name=l51 lab=xn}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l52 lab=stb}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l52 lab=stbr}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MROP
@@ -155,7 +179,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 170 0 1 {name=l55 lab=op}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l56 lab=stb}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l56 lab=stbr}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MRON
@@ -167,7 +191,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 170 0 1 {name=l59 lab=on}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l60 lab=stb}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l60 lab=stbr}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MQP1

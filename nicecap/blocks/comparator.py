@@ -15,9 +15,9 @@ PORTS = ["inp", "inn", "st", "rst", "q", "qb", "vdd", "vss"]
 
 # the devices of xschem/comparator.sch that the layout draws
 DEVICES = {
-    "MSP": "pfet", "MT": "pfet", "MLA": "pfet", "MLB": "pfet",
+    "MSP": "pfet", "MRSP": "pfet", "MT": "pfet", "MLA": "pfet", "MLB": "pfet",
     "MQP1": "pfet", "MQP2": "pfet", "MQP3": "pfet", "MBP1": "pfet", "MBP2": "pfet",
-    "MSN": "nfet", "MNA": "nfet", "MNB": "nfet",
+    "MSN": "nfet", "MRSN": "nfet", "MNA": "nfet", "MNB": "nfet",
     "MRTP": "nfet", "MRXP": "nfet", "MRXN": "nfet", "MROP": "nfet", "MRON": "nfet",
     "MQN1": "nfet", "MQN2": "nfet", "MQN3": "nfet", "MBN1": "nfet", "MBN2": "nfet",
 }
@@ -224,6 +224,22 @@ def draw(name, schematic_path):
     for side in (p1_outer.x0, p1.x1):
         cell.paint("m1", Rect(side, p1_outer.y1, side + RING_NM, 0))
 
+    # MRSP right of MT, its gate bar above, its source across to the guard on vdd
+    ghost = row(None, "p", d["MRSP"], "gate", 0, 0, "up")
+    reset_gate = mt.diff.x1 + DIFF_GAP - ghost.diff.x0
+    mrsp = row(pt, "p", d["MRSP"], "gate", reset_gate, bars_y + d["MRSP"]["w_nm"], "up")
+    stbr_x = centre(mrsp.sd_m1[0])
+    reset_st_x = STB_X - LINK_W - R.M2_SPACE
+    if mrsp.sd_m1[1].x1 + R.M1_SPACE > STB_X - LINK_W // 2 or \
+            stbr_x + LINK_W + R.M2_SPACE > reset_st_x:
+        raise ParamError("MRSP does not fit between MT and the guard")
+    s = mrsp.sd_m1[1]
+    y = middle(s)[1]
+    pt.paint("m1", Rect(s.x1 - 5, y - LINK_W // 2, STB_X, y + LINK_W // 2))
+    pt.via1(stbr_x, strip_end(mrsp.sd_m1[0], False))
+    stbr_top = strip_end(mrsp.sd_m1[0], False)
+    reset_st_top = bar_to(pt, mrsp, reset_st_x)
+
     # MT's source to the ring
     s = mt.sd_m1[0]
     pt.paint("m1", Rect(s.x0, s.y1, s.x1, p1.y1))
@@ -263,6 +279,9 @@ def draw(name, schematic_path):
     gate_link_bottom = bar_to(pt, mna, gate_link_x, twin=True)
     pt.vertical("m2", gate_link_x, gate_link_top, gate_link_bottom, LINK_W, twin=True)
     pt.via1(op_x, strip_end(mna.sd_m1[1], True), twin=True)
+    mrsn = row(pt, "n", d["MRSN"], "gate", reset_gate, l1_y1, "up")
+    pt.via1(stbr_x, strip_end(mrsn.sd_m1[0], True))
+    bar_to(pt, mrsn, reset_st_x)
 
     # R1 under L1: its dummies and sources
     r1_y1 = mna.diff.y0 - RAIL_W
@@ -270,6 +289,8 @@ def draw(name, schematic_path):
     cell.paint("m1", r1)
     pad, s = mna.dummy_m1[0], mna.sd_m1[0]
     pt.paint("m1", Rect(min(pad.x0, s.x0), r1.y1 - 5, max(pad.x1, s.x1), s.y0 + 140), twin=True)
+    s = mrsn.sd_m1[1]
+    pt.paint("m1", Rect(s.x0, r1.y1 - 5, s.x1, s.y0 + 140))
 
     # L2, the reset row, its gates below on the strobe line
     l2_top = r1.y0 - LINE_GAP
@@ -294,10 +315,16 @@ def draw(name, schematic_path):
     tp_bottom = strip_end(mrtp.sd_m1[0], True)
     pt.stack(0, tp_bottom)
     pt.vertical("m4", 0, drains_top, tp_bottom - WIRE // 2)
-    # the strobe line
+    # the reset strobe line on the reset row's gates, from MRSP and MRSN above
     bars = [mrop.gate_m1, mrxp.gate_m1, mrtp.gate_m1]
-    stb_line = cell.paint("m1", Rect(mrop.gate_m1.x0, min(b.y0 for b in bars),
-                                     -mrop.gate_m1.x0, max(b.y1 for b in bars)))
+    stbr_line = cell.paint("m1", Rect(mrop.gate_m1.x0, min(b.y0 for b in bars),
+                                      -mrop.gate_m1.x0, max(b.y1 for b in bars)))
+    stbr_bottom = middle(stbr_line)[1]
+    pt.via1(stbr_x, stbr_bottom)
+    pt.vertical("m2", stbr_x, stbr_top, stbr_bottom, LINK_W)
+    # the tail's strobe line below it, from MT's gate over the reset strobe line
+    stb_line = cell.paint("m1", Rect(stbr_line.x0, stbr_line.y0 - RAIL_GAP - stbr_line.h,
+                                     stbr_line.x1, stbr_line.y0 - RAIL_GAP))
     stb_bottom = middle(stb_line)[1]
     pt.via1(-STB_X, stb_bottom, twin=True)
     pt.vertical("m2", -STB_X, stb_top, stb_bottom, LINK_W, twin=True)
@@ -322,6 +349,8 @@ def draw(name, schematic_path):
     cell.paint("m1", Rect(s.x0, s.y1, s.x1, stb_line.y0 + 5))
     msn_gate_y = middle(msn.gate_m1)[1]
     pt.via1(st_x, msn_gate_y)
+    bar_to(pt, msn, reset_st_x)
+    pt.vertical("m2", reset_st_x, reset_st_top, msn_gate_y, LINK_W)
 
     # R2 under MSN
     r2_y1 = msn.gate_m1.y0 - RAIL_GAP
@@ -452,6 +481,7 @@ def draw(name, schematic_path):
     cell.label("op", "m3", op_track)
     cell.label("on", "m3", on_track)
     cell.label("stb", "m1", stb_line)
+    cell.label("stbr", "m1", stbr_line)
     cell.label("q1", "m1", mqp1.sd_m1[1])
     cell.label("q2", "m1", mqp2.sd_m1[1])
     cell.label("b1", "m1", mirror(mqp1.sd_m1[1]))
