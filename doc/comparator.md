@@ -15,11 +15,11 @@ together judge |w^| against V. There is no third comparator.
 
 | cell | transistors | area |
 |---|---|---|
-| `comparator` | 34 (22 devices, the pair's 8 fingers, 4 shorted dummies) | 797.6 um2 |
+| `comparator` | 36 (24 devices, the pair's 8 fingers, 4 shorted dummies) | 804.2 um2 |
 | `lookahead_hi` | 21 nfets (4 of them charge-cancelling dummies), 90 MIM units | 9432.9 um2 |
 | `lookahead_lo` | 21 nfets, 90 MIM units | 9863 um2 |
 
-Both comparators with their networks hold 110 transistors and 180 MIM units, 56 units of
+Both comparators with their networks hold 114 transistors and 180 MIM units, 56 units of
 each network in use and 34 in its dummy ring.
 
 ## Levels
@@ -73,9 +73,10 @@ half-size dummy that pw turns on, which takes back the charge its switch leaves.
 
 ## Comparator
 
-The comparator is a pmos-input StrongARM. When st rises, stb falls and the tail MT connects tp
-to vdd. The pair charges xp and xn, the latch pfets MLA and MLB pass them on to op and on, and
-the nfets MNA and MNB regenerate. When st falls, tp, xp, xn, op and on are reset to vss, so
+The comparator is a pmos-input StrongARM. When st rises, stbr falls at once and turns the reset
+nfets off, then stb falls slowly and the tail MT connects tp to vdd. The pair charges xp and
+xn, the latch pfets MLA and MLB pass them on to op and on, and the nfets MNA and MNB
+regenerate. When st falls, tp, xp, xn, op and on are reset to vss through the nfets on stbr, so
 every decision starts from the same state. A NOR set-reset latch holds the decision until the
 next strobe, and rst clears it. q goes high when inp > inn. Node r drives inp and node s drives
 inn.
@@ -86,8 +87,9 @@ inn.
 | MT | pfet | 16 / 0.15 | tail |
 | MLA, MLB | pfet | 8 / 0.15 | latch |
 | MNA, MNB | nfet | 1 / 0.15 | latch |
-| MRTP, MRXP, MRXN, MROP, MRON | nfet | 0.5 / 0.15 | reset of tp, xp, xn, op, on |
-| MSP, MSN | pfet, nfet | 2 / 0.15, 0.42 / 6 | strobe inverter |
+| MRTP, MRXP, MRXN, MROP, MRON | nfet | 0.5 / 0.15 | reset of tp, xp, xn, op, on, gates on stbr |
+| MSP, MSN | pfet, nfet | 2 / 0.15, 0.42 / 6 | strobe inverter of the tail (stb) |
+| MRSP, MRSN | pfet, nfet | 1 / 0.15, 0.42 / 0.15 | strobe inverter of the reset nfets (stbr) |
 | MQP1-3, MBP1-2 | pfet | 1 / 0.15 | set-reset latch |
 | MQN1-3, MBN1-2 | nfet | 0.42 / 0.15 | set-reset latch |
 
@@ -96,14 +98,29 @@ after a low decision, and the next trip point moves with the last decision. MSN 
 so the tail turns on over a few ns. The pair's kick then reaches both inputs while the
 network's bottom plates are still held by their switches, and the two nodes take it alike.
 
+The reset nfets have their own strobe stbr, from the small inverter MRSP and MRSN, so they are
+off before the tail turns on. When they shared the slow stb, they still pulled xp and xn down
+while the tail turned on. Their mismatch then reached the trip point (0.059 mV of w^ per mV at
+the gate of MRXP), and part of the tail's current ran through them to vss.
+
 A gate-voltage probe at tt (a 10 mV source in series with one device's gate, the bench's
-first segment) gives the trip shift referred to w^ per mV at each gate. The pair gives 2.14
-(1/k), the latch pfets 0.28 (hi) and 0.22 (lo), the latch nfets 0.005. With the kit's
-Vth matching coefficient the pair's part is 2.35 mV and the latch pfets' 2.1 mV. Longer latch
-pfets are worse: at 8 / 0.3 um the latch pfets give 1.66 per mV and at 8 / 0.5 um 2.87,
-because they then turn on late and carry the gain. A latch pfet twice as wide gives 0.31 per
-mV, so its share drops only by a fifth. These runs were plain ngspice decks outside the
-project, made from the bench with the schematic netlists.
+first segment) gives the trip shift referred to w^ per mV at each gate.
+
+| gate | on the shared stb | on stbr (commit 1701ac4) |
+|---|---|---|
+| pair (1/k) | 2.14 | 2.12 |
+| latch pfet MLA, hi / lo | 0.28 / 0.22 | 0.24 / 0.20 |
+| reset nfet MRXP | 0.059 | 0.006 |
+| reset nfets of op and on | 0.02 | not probed |
+| latch nfets | 0.005 | not probed |
+
+With the kit's Vth coefficients (sqrt 2 A_vt / sqrt(W L) a pair of devices) the pair's part is
+2.26 mV of w^, the latch pfets' 1.81 mV (2.12 mV on the shared stb) and the reset nfets of xp
+and xn 0.10 mV (1.02 mV). Longer latch pfets are worse: at 8 / 0.3 um the latch pfets give
+1.66 per mV and at 8 / 0.5 um 2.87, because they then turn on late and carry the gain. A latch
+pfet twice as wide gives 0.31 per mV on the shared stb and 0.27 on stbr, so its share drops
+only by a fifth. These runs were plain ngspice decks outside the project, made from the bench
+with the schematic netlists (the method of `tests/test_comparator_hand.py`).
 
 ## Layout
 
@@ -112,7 +129,10 @@ project, made from the bench with the schematic netlists.
 The pair is the `diffpair` primitive in one row, inputs on the top edge as mirror images.
 Below it lie the latch pfets with the tail between them in an n-tap ring, the latch nfets, the
 reset row and the strobe nfet in a p-tap ring, and the set-reset latch and strobe pfet in a
-second n-tap ring. Every device of xp, op and inp has its mirror image about the cell's axis
+second n-tap ring. MRSP lies beside MT, inside the vdd guards that keep the surroundings of
+MLA and MLB alike, and MRSN in the middle of the latch nfets' line. The reset row's gate bars
+form the stbr line, and stb runs on a line of its own below it, which MT's gate reaches over
+the stbr line. Every device of xp, op and inp has its mirror image about the cell's axis
 on xn, on and inn. The picture is made by `doc/comparator_layout.py` (run by KLayout, its
 command in its first line) from the GDS that `make` writes.
 
@@ -126,39 +146,40 @@ signoff's extraction and holds every mirrored pair of nets to this (`tests/test_
 ## Figures
 
 Runs on the extracted netlists of the comparators and networks (`signoff sim
-signoff/cacc.toml comparator`, layout of commit 26bd332), the combined models. The corner runs
+signoff/cacc.toml comparator --samples 40`, layout of commit 1701ac4), the combined models. The corner runs
 have no mismatch. The decision time runs from the strobe to on crossing vdd / 2, 5 mV of w^
 above the level. The current is that of both comparators, two decisions each, at a 1 MHz
 clock. The kick is the rise of node s at V_hi during the first decision.
 
 | corner | trip_err_hi (mV) | trip_err_lo (mV) | decision hi / lo (ns) | current (uA) | kick (mV) |
 |---|---|---|---|---|---|
-| tt | 1.42 | 1.53 | 6.92 / 6.87 | 4.29 | 144.1 |
-| ss_cold | 1.31 | 0.94 | 7.70 / 7.62 | 3.98 | 109.5 |
-| ss_hot | 1.31 | 1.04 | 8.85 / 8.75 | 4.69 | 141.6 |
-| ff_cold | 2.06 | 1.79 | 5.21 / 5.17 | 3.82 | 142.5 |
-| ff_hot | 2.81 | 2.76 | 5.99 / 5.98 | 4.96 | 182.8 |
+| tt | 1.68 | 1.79 | 6.38 / 6.35 | 4.31 | 144.1 |
+| ss_cold | 1.31 | 1.20 | 7.13 / 7.09 | 4.04 | 109.5 |
+| ss_hot | 0.94 | 1.10 | 8.11 / 8.04 | 4.70 | 141.6 |
+| ff_cold | 1.96 | 2.01 | 4.84 / 4.82 | 3.86 | 142.5 |
+| ff_hot | 2.82 | 2.87 | 5.45 / 5.44 | 4.69 | 182.8 |
 
 | row | limit | figure |
 |---|---|---|
-| comp_offset_hi | sigma at most 5 mV | 4.68 mV at tt, 40 samples |
-| comp_offset_lo | sigma at most 5 mV | 3.61 mV at tt, 40 samples |
-| comp_trip_hi | at most 5 mV | 2.81 mV at ff_hot |
-| comp_trip_lo | at most 5 mV | 2.76 mV at ff_hot |
+| comp_offset_hi | sigma at most 5 mV | 2.30 mV at tt, 40 samples |
+| comp_offset_lo | sigma at most 5 mV | 2.70 mV at tt, 40 samples |
+| comp_trip_hi | at most 5 mV | 2.82 mV at ff_hot |
+| comp_trip_lo | at most 5 mV | 2.87 mV at ff_hot |
 
-The current of both comparators must stay within 5 uA at 1 MHz, and reaches 4.96 uA at
+The current of both comparators must stay within 5 uA at 1 MHz, and reaches 4.69 uA at
 ff_hot. Most of it charges the pair's channels, 2 x 60 um2 of gate, and the tail node. A
-strobe lasts 15 ns, 1.7 times the slowest decision.
+strobe lasts 15 ns, 1.85 times the slowest decision. Each corner run took 413 to 490 s and
+each sample 31 to 87 s of wall time, one ngspice thread a run, three runs at a time.
 
-On the schematic netlists the offsets of the same 40 seeds were 3.76 mV (hi) and 4.98 mV (lo)
-(plain ngspice decks outside the project). The extracted netlist holds each finger and dummy
-as its own instance, so the same seeds draw other values, and the two estimates differ by more
-than the 11 % that one sigma of a 40-sample estimate spans. Both offsets are tight.
+The extracted netlist holds each finger and dummy as its own instance, so the same seeds draw
+other values than on the schematic netlists, and the two estimates can differ by more than the
+11 % that one sigma of a 40-sample estimate spans. Figures on the schematic netlists are in
+the last section.
 
 The hand checks in `tests/test_comparator_hand.py` hold the network gain k against 14 / 28
 (k = 0.473 at tt on the schematic), the trip shift of a 2 mV pair mismatch against 2 mV / k,
-and the offset sigma against the kit's Vth coefficient through the measured latch
-sensitivity.
+the offset sigma against the kit's Vth coefficient through the measured latch
+sensitivity, and the trip shift of 100 mV at the gate of MRXP against 0.02 mV of w^ per mV.
 
 ## Timing that the block must give
 
@@ -178,37 +199,74 @@ about 85 ns in all.
 ## Under the classic library
 
 The same extracted netlists under `sky130.lib.spice`, from `python -m nicecap.classic
-signoff/cacc.toml comparator --samples 40` on the decks of the run above (layout of commit
-26bd332). CPU per run 47 to 62 s for a sample and 498 to 557 s for a corner, on a loaded
-machine.
+signoff/cacc.toml comparator --runs build/signoff/cacc.sim.comparator/spec/comparator
+--samples 40 --jobs 3` on the decks of the run above (layout of commit 1701ac4). CPU per run
+34 to 57 s for a sample and 326 to 406 s for a corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| comp_trip_hi (mV) | at most 5 | 1.482 | 3.721 | 1.412 | 2.545 | 2.748 | 3.721 at ss_cold |
-| comp_trip_lo (mV) | at most 5 | 1.589 | 3.186 | 1.356 | 3.188 | 2.748 | 3.188 at ff_cold |
+| comp_trip_hi (mV) | at most 5 | 1.684 | 3.183 | 1.098 | 2.758 | 2.704 | 3.183 at ss_cold |
+| comp_trip_lo (mV) | at most 5 | 1.844 | 2.755 | 1.097 | 3.454 | 2.757 | 3.454 at ff_cold |
 
 | 40 samples | limit | statistic | value | mean | least | greatest |
 |---|---|---|---|---|---|---|
-| comp_offset_hi (mV) | at most 5 | sigma | 5.409 | -0.098 | -10.69 | 17.76 |
-| comp_offset_lo (mV) | at most 5 | sigma | 4.508 | -0.410 | -11.16 | 7.80 |
+| comp_offset_hi (mV) | at most 5 | sigma | 4.087 | -0.024 | -9.23 | 7.85 |
+| comp_offset_lo (mV) | at most 5 | sigma | 4.585 | -0.459 | -8.60 | 11.87 |
 
 | corner | decision hi / lo (ns) | current (uA) | kick (mV) |
 |---|---|---|---|
-| tt | 6.86 / 6.80 | 4.30 | 143.6 |
-| ss_cold | 8.72 / 8.58 | 4.03 | 110.9 |
-| ss_hot | 9.97 / 9.86 | 4.73 | 143.2 |
-| ff_cold | 4.66 / 4.64 | 3.80 | 142.4 |
-| ff_hot | 5.42 / 5.42 | 5.06 | 182.4 |
+| tt | 6.31 / 6.28 | 4.31 | 143.6 |
+| ss_cold | 8.11 / 8.04 | 4.09 | 110.9 |
+| ss_hot | 9.20 / 9.12 | 4.75 | 143.2 |
+| ff_cold | 4.28 / 4.27 | 3.82 | 142.4 |
+| ff_hot | 4.88 / 4.87 | 4.63 | 182.5 |
 
-Two figures miss under the classic library:
+Every row is met under the classic library, and the current of both comparators stays within
+the 5 uA that the block allows them at 1 MHz. The offsets are the tightest figures, 4.09 mV
+(hi) and 4.59 mV (lo) against 5 mV. A strobe lasts 1.6 times the slowest decision.
 
-- comp_offset_hi, 5.41 mV against 5 mV. One sample (seed 38, 17.76 mV) carries much of it.
-  Without that sample the sigma would be 4.63 mV, but the row counts all 40, and the miss
-  stands in `signoff/pending` as `classic:cacc:comp_offset_hi`. The same seed gives 2.28 mV
-  under the combined models.
-- The current of both comparators, 5.06 uA at ff_hot against the 5 uA that the block allows
-  them at 1 MHz. It is no row of the specification and stands here and in the review.
+## Attempts on the offset under the classic library
 
-Neither can be bought back by the latch alone. Longer latch pfets raise their share of the
-offset, wider ones lower it by a fifth and add current. The pair's share, 2.35 mV referred to
-w^, is set by k = 0.473. A network that hands the comparator more of w^ would relax both.
+With the reset nfets on the slow stb (layout of commit 26bd332), comp_offset_hi missed under
+the classic library, and the current at ff_hot exceeded the block's allowance there.
+
+| figure (extracted) | limit | on the shared stb, commit 26bd332 | on stbr, commit 1701ac4 |
+|---|---|---|---|
+| comp_offset_hi, combined (mV) | sigma at most 5 | 4.68 | 2.30 |
+| comp_offset_lo, combined (mV) | sigma at most 5 | 3.61 | 2.70 |
+| comp_offset_hi, classic (mV) | sigma at most 5 | 5.41 | 4.09 |
+| comp_offset_lo, classic (mV) | sigma at most 5 | 4.51 | 4.59 |
+| seed 38, offset_hi, classic (mV) | | 17.76 | 1.32 |
+| current at ff_hot, combined (uA) | at most 5 | 4.96 | 4.69 |
+| current at ff_hot, classic (uA) | at most 5 | 5.06 | 4.63 |
+| worst trip error, combined (mV) | at most 5 | 2.81 | 2.87 |
+| worst trip error, classic (mV) | at most 5 | 3.72 | 3.45 |
+| decision at ss_hot, hi, classic (ns) | | 9.97 | 9.20 |
+
+The attempt of commit 1701ac4 gives the five reset nfets (MRTP, MRXP, MRXN, MROP, MRON) their
+own strobe stbr from a second inverter on st (MRSP 1 / 0.15 um, MRSN 0.42 / 0.15 um), while MT
+keeps the slow stb of MSN. The figures of the shared stb are those of commit 26bd332 in this
+datasheet's earlier revision, and those of stbr are the runs named in the sections above.
+
+- At schematic level, the gate-voltage probe of MRXP fell from 0.059 to 0.006 mV of w^ per mV,
+  and the latch pfets' from 0.28 to 0.24 (hi). Over seeds 1 to 40 under the classic library,
+  the schematic gave 4.05 mV (hi) and 4.09 mV (lo). These were plain ngspice decks outside the
+  project, made from signoff's sample deck with the schematic netlists and swapped to the
+  classic library by the functions of `nicecap/classic.py`, 37 to 44 s of CPU a run. The
+  schematic with the shared stb was not run under the classic library, and the schematic with
+  stbr was not run over samples under the combined models.
+- On the extracted netlists, comp_offset_hi fell by half under the combined models and by a
+  quarter under the classic library, and comp_offset_lo by a quarter under the combined models. The outlier of the classic run (seed 38) is gone. The hand
+  estimate from the probes falls only from 3.3 to 2.9 mV (combined), so most of the gain on the
+  extracted netlist is not in the schematic's probes. The extracted stb carries the line, the
+  tail's 16 um gate and their wiring, so it likely fell slower there than on the schematic and
+  the reset nfets overlapped the tail's turn-on for longer. We did not probe the extracted
+  netlist's gates to confirm this.
+- comp_offset_lo under the classic library did not improve (4.51 to 4.59 mV, within the 11 %
+  that one sigma of a 40-sample estimate spans). It is now the tightest row.
+- The current at ff_hot fell by 0.27 uA (combined) and 0.43 uA (classic), most likely the
+  crowbar through the reset nfets while the tail turned on. At the other corners it moved by
+  less than 0.07 uA, up or down.
+- Latch pfets of 16 / 0.15 um were probed at schematic level only: 0.27 mV of w^ per mV, and
+  over 6 classic seeds about a tenth less offset than at 8 um. They were not laid out, since
+  the offset rows are met at 8 um and the wider pfets add current.
