@@ -174,11 +174,11 @@ narrow case, and low where nothing in the design changes.
        2.8 mV at the comparator, or a network with k nearer 1.
      - The comparator bench through the network over 40 samples; the model's
        threshold tests with the referred offset.
-     - comparators met under the combined models on the extracted netlists: offset sigma
-       4.68 mV (V_hi) and 3.61 mV (V_lo) referred to w^ over 40 samples, k = 0.473
-       (``signoff sim signoff/cacc.toml comparator``, layout of commit 26bd332); under the
-       classic library 5.41 mV and 4.51 mV, so comp_offset_hi stands pending as a classic
-       row; the model's threshold tests with the measured sigma not run yet
+     - comparators met on the extracted netlists: offset sigma 2.30 mV (V_hi) and 2.70 mV
+       (V_lo) referred to w^ over 40 samples under the combined models, 4.09 mV and 4.59 mV
+       under the classic library, k = 0.473 (layout of commit 1701ac4); the reset nfets on
+       their own fast strobe took the classic figure at V_hi from 5.41 mV to 4.09 mV; the
+       model's threshold tests with the measured sigma not run yet
    * - R16
      - The CI budget came from a probe without comparators, look-ahead network or
        logic.
@@ -211,9 +211,9 @@ narrow case, and low where nothing in the design changes.
      - Rows comp_trip_hi and comp_trip_lo through the network at every corner;
        the transfer bench's decision check.
      - met for the comparators: both inputs on networks of 28 units a node with every
-       bottom plate on vcm when deciding; trip errors at most 2.81 mV under the combined
-       models and 3.72 mV under the classic library at every corner on the extracted
-       netlists, with 110 to 183 mV of kick on node s (layout of commit 26bd332); a
+       bottom plate on vcm when deciding; trip errors at most 2.87 mV under the combined
+       models and 3.45 mV under the classic library at every corner on the extracted
+       netlists, with 110 to 183 mV of kick on node s (layout of commit 1701ac4); a
        first layout with dummies on xp and xn extracted unequally and reached 5.27 mV at
        ff_hot; the transfer bench's decision check not built yet
    * - R19
@@ -311,9 +311,8 @@ narrow case, and low where nothing in the design changes.
      - the comparator's pfet pair is ``diffpair_p``, 120 / 0.5 um a side (1.11 mV under
        the combined models and 1.18 mV under the classic library over 40 samples, the
        pair alone, commit 15e7c18); with k = 0.473 the comparator meets its offset rows
-       under the combined models (4.68 mV and 3.61 mV) and misses comp_offset_hi under
-       the classic library (5.41 mV, pending); the pair's share is 2.26 mV of it, the latch
-       pfets' 2.1 mV and the reset nfets' 1.1 mV; a network with k nearer 1 not tried
+       under both model sets, 4.09 mV and 4.59 mV at worst under the classic library
+       (commit 1701ac4); a network with k nearer 1 not tried
    * - R28
      - 140 cycles x 45 runs at 350 transistors, with the op-amp's sign-off, is about
        366 CPU-min, 66 minutes on 8 cores.
