@@ -38,6 +38,12 @@ carry w past V_max, V_lo + 3 sigma <= (2 V_max - 8 V_max / tau) / (2 a) = 0.135 
 are ratios of units on the reference inputs vrefp and vcm, so they need no port of their own
 and follow vrefp - vcm = V_max.
 
+With the largest sigma measured here, 4.59 mV (comp_offset_lo under the classic library), the
+conditions hold. V_lo + 3 sigma is 0.121 V, under 0.135 V, and twice that, 0.242 V, lies under
+V_hi - 3 sigma = 0.265 V. V_max - 3 sigma is 0.286 V, which leaves 7 mV of the distance to V_hi
+for the error of the prediction. The study's search at tau = 7 with this sigma is not rerun
+yet.
+
 ## Look-ahead network
 
 Each network holds 56 cap_mim_m3_1 units of 5 um (53 fF), 28 on each node, in one
