@@ -21,9 +21,8 @@ def femtofarads(text):
     return float(m.group(1)) * SCALE[unit]
 
 
-def read(path, cell):
-    """{frozenset({net, net}): fF} of the two-terminal capacitors in subcircuit `cell` of an
-    extracted netlist, parallel ones summed."""
+def body(path, cell):
+    """The lines of subcircuit `cell` of a netlist after its .subckt line, to its .ends."""
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"no netlist {path}")
@@ -33,11 +32,18 @@ def read(path, cell):
                      if line.split()[:2] == [".subckt", cell])
     except StopIteration:
         raise CouplingError(f"{path} has no .subckt {cell}") from None
+    for k, line in enumerate(lines[start + 1:], start + 1):
+        if line.split()[:1] == [".ends"]:
+            return lines[start + 1:k]
+    raise CouplingError(f"{path}: .subckt {cell} has no .ends")
+
+
+def read(path, cell):
+    """{frozenset({net, net}): fF} of the two-terminal capacitors in subcircuit `cell` of an
+    extracted netlist, parallel ones summed."""
     caps = {}
-    for line in lines[start + 1:]:
+    for line in body(path, cell):
         words = line.split()
-        if words[:1] == [".ends"]:
-            return caps
         if not words or words[0][0] not in "cC":
             continue
         if len(words) < 4:
@@ -47,7 +53,7 @@ def read(path, cell):
             continue
         key = frozenset((a, b))
         caps[key] = caps.get(key, 0.0) + femtofarads(words[3])
-    raise CouplingError(f"{path}: .subckt {cell} has no .ends")
+    return caps
 
 
 def between(caps, net, others):
@@ -70,20 +76,9 @@ def junctions(path, cell):
     """{net: [um2, um]} of the drain and source junctions of the transistors in subcircuit
     `cell` of an extracted netlist: each device's ad and pd on its drain's net, as and ps on
     its source's."""
-    path = Path(path)
-    if not path.is_file():
-        raise CouplingError(f"no netlist {path}")
-    lines = path.read_text().splitlines()
-    try:
-        start = next(k for k, line in enumerate(lines)
-                     if line.split()[:2] == [".subckt", cell])
-    except StopIteration:
-        raise CouplingError(f"{path} has no .subckt {cell}") from None
     out = {}
-    for line in lines[start + 1:]:
+    for line in body(path, cell):
         words = line.split()
-        if words[:1] == [".ends"]:
-            return out
         if len(words) < 6 or words[0][0] not in "xXmM" or not FET_RE.search(words[5]):
             continue
         values = dict(w.split("=", 1) for w in words[6:] if "=" in w)
@@ -96,4 +91,4 @@ def junctions(path, cell):
             total = out.setdefault(net, [0.0, 0.0])
             total[0] += a
             total[1] += p
-    raise CouplingError(f"{path}: .subckt {cell} has no .ends")
+    return out
