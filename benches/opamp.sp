@@ -2,6 +2,13 @@ opamp: gain, phase margin, tail margin, supply current and offset at vcm = 0.45 
 * also the loop of each switch configuration of the accumulator's cycle, and settling of a
 * 0.23 V step at beta 0.29
 
+* LOOP GAIN
+* Each loop is broken at the inverting input n by a series source Vi (n to s) and a current
+* source Ii into n. One AC run injects 1 V, the other 1 A, and the loop gain is Middlebrook's
+* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(s) / v(n) and Ti = i(Vi) / (1 - i(Vi)), which
+* counts the loading on both sides of the break. The margin is the least over every unity
+* crossing. Peaking is |v(out)| for 1 V at Vi against its value at 10 Hz.
+
 * SUPPLY AND BIAS
 * every op-amp has its own supply and 2 uA of bias, so each one's current is its own
 Vcm cm 0 0.45
@@ -37,8 +44,10 @@ CL3 o3 0 10p
 Vdd3 vdd3 0 {vdd}
 Ib3 vdd3 ib3 2u
 X3 vdd3 0 ib3 cm n3 o3 opamp
-* follower, 10 pF
-Vi12 n12 o12 dc 0 ac 1
+* follower, 10 pF, broken at n12
+Vi12 n12 s12 dc 0 ac 0
+Rf12 o12 s12 1m
+Ii12 0 n12 dc 0 ac 0
 CL12 o12 0 10p
 Vdd12 vdd12 0 {vdd}
 Ib12 vdd12 ib12 2u
@@ -50,10 +59,10 @@ Ib4 vdd4 ib4 2u
 X4 vdd4 0 ib4 cm o4 o4 opamp
 CL4 o4 0 10p
 * CYCLE
-* each configuration's loop, broken by a series source between the summing node s and the
-* inverting input n; the loop gain is -v(s) / v(n)
+* each configuration's loop, broken between the summing node s and the inverting input n
 * hold
-Vi5 n5 s5 dc 0 ac 1
+Vi5 n5 s5 dc 0 ac 0
+Ii5 0 n5 dc 0 ac 0
 Cf5 o5 s5 2.760p
 Rf5 o5 s5 1e12
 Cs5 s5 0 0.300p
@@ -62,14 +71,16 @@ Vdd5 vdd5 0 {vdd}
 Ib5 vdd5 ib5 2u
 X5 vdd5 0 ib5 cm n5 o5 opamp
 * autozero
-Vi6 n6 s6 dc 0 ac 1
+Vi6 n6 s6 dc 0 ac 0
+Ii6 0 n6 dc 0 ac 0
 Rf6 o6 s6 1m
 CL6 o6 0 0.200p
 Vdd6 vdd6 0 {vdd}
 Ib6 vdd6 ib6 2u
 X6 vdd6 0 ib6 cm n6 o6 opamp
 * integrate_inc
-Vi7 n7 s7 dc 0 ac 1
+Vi7 n7 s7 dc 0 ac 0
+Ii7 0 n7 dc 0 ac 0
 Cf7 o7 s7 3.450p
 Rf7 o7 s7 1e12
 Cs7 s7 0 8.580p
@@ -78,7 +89,8 @@ Vdd7 vdd7 0 {vdd}
 Ib7 vdd7 ib7 2u
 X7 vdd7 0 ib7 cm n7 o7 opamp
 * integrate_g8
-Vi8 n8 s8 dc 0 ac 1
+Vi8 n8 s8 dc 0 ac 0
+Ii8 0 n8 dc 0 ac 0
 Cf8 o8 s8 3.450p
 Rf8 o8 s8 1e12
 Cs8 s8 0 0.990p
@@ -87,7 +99,8 @@ Vdd8 vdd8 0 {vdd}
 Ib8 vdd8 ib8 2u
 X8 vdd8 0 ib8 cm n8 o8 opamp
 * gap
-Vi9 n9 s9 dc 0 ac 1
+Vi9 n9 s9 dc 0 ac 0
+Ii9 0 n9 dc 0 ac 0
 Cf9 o9 s9 2.760p
 Rf9 o9 s9 1e12
 Cs9 s9 0 0.300p
@@ -140,7 +153,12 @@ echo "idd_uA = $&idd"
 echo "tail_margin_mV = $&margin"
 echo "offset_mV = $&offset"
 if mismatch = 0
+* voltage injection: open-loop gain and closed-loop peaking
+foreach k 12 5 6 7 8 9
+  alter vi$k acmag = 1
+end
 ac dec 40 10 1g
+set vplot = $curplot
 let a1 = db(-v(f1) / v(n1)) + db(2)
 let a2 = db(-v(f2) / v(n2)) + db(2)
 let a3 = db(-v(f3) / v(n3)) + db(2)
@@ -150,53 +168,85 @@ meas ac g075 find a3 at=10
 let edge = min(g015, g075)
 echo "gain_dB = $&g045"
 echo "gain_edge_dB = $&edge"
-let t12 = -v(o12) / v(n12)
+foreach k 12 5 6 7 8 9
+  let tv$k = -v(s$k) / v(n$k)
+  let h = mag(v(o$k))
+  let pk$k = db(vecmax(h) / h[0])
+end
+* current injection
+foreach k 12 5 6 7 8 9
+  alter vi$k acmag = 0
+  alter ii$k acmag = 1
+end
+ac dec 40 10 1g
+* least margin over the crossings of each loop
+let pm_peak = 0
+foreach k 12 5 6 7 8 9
+  let tv = {$vplot}.tv$k
+  let ti = i(vi$k) / (1 - i(vi$k))
+  let t$k = (tv * ti - 1) / (tv + ti + 2)
+  let m = db(t$k)
+  let q = 180 / pi * cph(t$k)
+  let npts = length(m)
+  let j = 1
+  let least = 1000
+  let crossings = 0
+  while j < npts
+    let a = m[j - 1]
+    let b = m[j]
+    if a * b <= 0
+      if a <> b
+        let w = a / (a - b)
+        let pm = 180 + q[j - 1] + w * (q[j] - q[j - 1])
+        let crossings = crossings + 1
+        if pm < least
+          let least = pm
+        end
+      end
+    end
+    let j = j + 1
+  end
+  let pm$k = least
+  let nc$k = crossings
+  if crossings = 0
+    echo "no unity crossing in loop $k"
+    let pm$k = -999
+  end
+end
+let pk = {$vplot}.pk12
+echo "pm_deg = $&pm12"
+echo "crossings_follower = $&nc12"
 let a12 = db(t12)
 let p12 = 180 / pi * cph(t12)
 meas ac fu_hz when a12=0
-meas ac ph12 find p12 when a12=0
-let pm = 180 + ph12
-echo "pm_deg = $&pm"
 let fu_MHz = fu_hz / 1e6
 echo "fu_MHz = $&fu_MHz"
 wrdata opamp_bode.txt a12 p12
-let t5 = -v(s5) / v(n5)
-let m5 = db(t5)
-let q5 = 180 / pi * cph(t5)
-meas ac c5 when m5=0
-meas ac r5 find q5 when m5=0
-let pm_hold = 180 + r5
-echo "pm_hold_deg = $&pm_hold"
-let t6 = -v(s6) / v(n6)
-let m6 = db(t6)
-let q6 = 180 / pi * cph(t6)
-meas ac c6 when m6=0
-meas ac r6 find q6 when m6=0
-let pm_autozero = 180 + r6
-echo "pm_autozero_deg = $&pm_autozero"
-let t7 = -v(s7) / v(n7)
-let m7 = db(t7)
-let q7 = 180 / pi * cph(t7)
-meas ac c7 when m7=0
-meas ac r7 find q7 when m7=0
-let pm_integrate_inc = 180 + r7
-echo "pm_integrate_inc_deg = $&pm_integrate_inc"
-let t8 = -v(s8) / v(n8)
-let m8 = db(t8)
-let q8 = 180 / pi * cph(t8)
-meas ac c8 when m8=0
-meas ac r8 find q8 when m8=0
-let pm_integrate_g8 = 180 + r8
-echo "pm_integrate_g8_deg = $&pm_integrate_g8"
-let t9 = -v(s9) / v(n9)
-let m9 = db(t9)
-let q9 = 180 / pi * cph(t9)
-meas ac c9 when m9=0
-meas ac r9 find q9 when m9=0
-let pm_gap = 180 + r9
-echo "pm_gap_deg = $&pm_gap"
-let cyc = min(min(min(min(pm_hold, pm_autozero), pm_integrate_inc), pm_integrate_g8), pm_gap)
+echo "pm_hold_deg = $&pm5"
+echo "pm_autozero_deg = $&pm6"
+echo "pm_integrate_inc_deg = $&pm7"
+echo "pm_integrate_g8_deg = $&pm8"
+echo "pm_gap_deg = $&pm9"
+echo "crossings_hold = $&nc5"
+echo "crossings_autozero = $&nc6"
+echo "crossings_integrate_inc = $&nc7"
+echo "crossings_integrate_g8 = $&nc8"
+echo "crossings_gap = $&nc9"
+let cyc = min(min(min(min(pm5, pm6), pm7), pm8), pm9)
 echo "pm_cycle_deg = $&cyc"
+let pk5 = {$vplot}.pk5
+let pk6 = {$vplot}.pk6
+let pk7 = {$vplot}.pk7
+let pk8 = {$vplot}.pk8
+let pk9 = {$vplot}.pk9
+echo "peak_follower_dB = $&pk"
+echo "peak_hold_dB = $&pk5"
+echo "peak_autozero_dB = $&pk6"
+echo "peak_integrate_inc_dB = $&pk7"
+echo "peak_integrate_g8_dB = $&pk8"
+echo "peak_gap_dB = $&pk9"
+let peak = max(max(max(max(pk5, pk6), pk7), pk8), pk9)
+echo "peak_cycle_dB = $&peak"
 tran 1n 4u 0 1n
 meas tran r0 find v(o10) at=0.99u
 meas tran r1 find v(o10) at=1.481u
