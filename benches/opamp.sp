@@ -4,10 +4,11 @@ opamp: gain, phase margin, tail margin, supply current and offset at vcm = 0.45 
 
 * LOOP GAIN
 * Each loop is broken at the inverting input n by a series source Vi (n to s) and a current
-* source Ii into n. One AC run injects 1 V, the other 1 A, and the loop gain is Middlebrook's
+* source Ii into n. One AC run injects 1 V, the next 1 A, and the loop gain is Middlebrook's
 * T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(s) / v(n) and Ti = i(Vi) / (1 - i(Vi)), which
 * counts the loading on both sides of the break. The margin is the least over every unity
-* crossing. Peaking is |v(out)| for 1 V at Vi against its value at 10 Hz.
+* crossing. A third run drives each loop's inp through Vp, and the peaking is |v(out)|
+* against its value at 10 Hz.
 
 * SUPPLY AND BIAS
 * every op-amp has its own supply and 2 uA of bias, so each one's current is its own
@@ -51,7 +52,8 @@ Ii12 0 n12 dc 0 ac 0
 CL12 o12 0 10p
 Vdd12 vdd12 0 {vdd}
 Ib12 vdd12 ib12 2u
-X12 vdd12 0 ib12 cm n12 o12 opamp
+Vp12 p12 cm dc 0 ac 0
+X12 vdd12 0 ib12 p12 n12 o12 opamp
 * OFFSET
 * unity-gain follower
 Vdd4 vdd4 0 {vdd}
@@ -69,7 +71,8 @@ Cs5 s5 0 0.300p
 CL5 o5 0 8.780p
 Vdd5 vdd5 0 {vdd}
 Ib5 vdd5 ib5 2u
-X5 vdd5 0 ib5 cm n5 o5 opamp
+Vp5 p5 cm dc 0 ac 0
+X5 vdd5 0 ib5 p5 n5 o5 opamp
 * autozero
 Vi6 n6 s6 dc 0 ac 0
 Ii6 0 n6 dc 0 ac 0
@@ -77,7 +80,8 @@ Rf6 o6 s6 1m
 CL6 o6 0 0.200p
 Vdd6 vdd6 0 {vdd}
 Ib6 vdd6 ib6 2u
-X6 vdd6 0 ib6 cm n6 o6 opamp
+Vp6 p6 cm dc 0 ac 0
+X6 vdd6 0 ib6 p6 n6 o6 opamp
 * integrate_inc
 Vi7 n7 s7 dc 0 ac 0
 Ii7 0 n7 dc 0 ac 0
@@ -87,7 +91,8 @@ Cs7 s7 0 8.580p
 CL7 o7 0 0.500p
 Vdd7 vdd7 0 {vdd}
 Ib7 vdd7 ib7 2u
-X7 vdd7 0 ib7 cm n7 o7 opamp
+Vp7 p7 cm dc 0 ac 0
+X7 vdd7 0 ib7 p7 n7 o7 opamp
 * integrate_g8
 Vi8 n8 s8 dc 0 ac 0
 Ii8 0 n8 dc 0 ac 0
@@ -97,7 +102,8 @@ Cs8 s8 0 0.990p
 CL8 o8 0 0.500p
 Vdd8 vdd8 0 {vdd}
 Ib8 vdd8 ib8 2u
-X8 vdd8 0 ib8 cm n8 o8 opamp
+Vp8 p8 cm dc 0 ac 0
+X8 vdd8 0 ib8 p8 n8 o8 opamp
 * gap
 Vi9 n9 s9 dc 0 ac 0
 Ii9 0 n9 dc 0 ac 0
@@ -107,7 +113,8 @@ Cs9 s9 0 0.300p
 CL9 o9 0 0.200p
 Vdd9 vdd9 0 {vdd}
 Ib9 vdd9 ib9 2u
-X9 vdd9 0 ib9 cm n9 o9 opamp
+Vp9 p9 cm dc 0 ac 0
+X9 vdd9 0 ib9 p9 n9 o9 opamp
 * TAIL MARGIN
 * Extraction renumbers MT's fingers, so its vdsat cannot be read by name. A replica of one
 * finger takes op-amp 1's tail gate and drain voltages through E sources, on its own supply,
@@ -153,7 +160,7 @@ echo "idd_uA = $&idd"
 echo "tail_margin_mV = $&margin"
 echo "offset_mV = $&offset"
 if mismatch = 0
-* voltage injection: open-loop gain and closed-loop peaking
+* voltage injection, and the open-loop gain
 foreach k 12 5 6 7 8 9
   alter vi$k acmag = 1
 end
@@ -170,8 +177,6 @@ echo "gain_dB = $&g045"
 echo "gain_edge_dB = $&edge"
 foreach k 12 5 6 7 8 9
   let tv$k = -v(s$k) / v(n$k)
-  let h = mag(v(o$k))
-  let pk$k = db(vecmax(h) / h[0])
 end
 * current injection
 foreach k 12 5 6 7 8 9
@@ -213,7 +218,6 @@ foreach k 12 5 6 7 8 9
     let pm$k = -999
   end
 end
-let pk = {$vplot}.pk12
 echo "pm_deg = $&pm12"
 echo "crossings_follower = $&nc12"
 let a12 = db(t12)
@@ -234,12 +238,17 @@ echo "crossings_integrate_g8 = $&nc8"
 echo "crossings_gap = $&nc9"
 let cyc = min(min(min(min(pm5, pm6), pm7), pm8), pm9)
 echo "pm_cycle_deg = $&cyc"
-let pk5 = {$vplot}.pk5
-let pk6 = {$vplot}.pk6
-let pk7 = {$vplot}.pk7
-let pk8 = {$vplot}.pk8
-let pk9 = {$vplot}.pk9
-echo "peak_follower_dB = $&pk"
+* closed loops driven at inp
+foreach k 12 5 6 7 8 9
+  alter ii$k acmag = 0
+  alter vp$k acmag = 1
+end
+ac dec 40 10 1g
+foreach k 12 5 6 7 8 9
+  let h = mag(v(o$k))
+  let pk$k = db(vecmax(h) / h[0])
+end
+echo "peak_follower_dB = $&pk12"
 echo "peak_hold_dB = $&pk5"
 echo "peak_autozero_dB = $&pk6"
 echo "peak_integrate_inc_dB = $&pk7"

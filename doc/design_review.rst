@@ -194,14 +194,12 @@ narrow case, and low where nothing in the design changes.
      - high: the sampled output is wrong by the ring, and the error is hidden.
      - The op-amp is stable in every switch configuration, gaps included; tight
        tolerances; clock edges from the logic's own drivers.
-     - Row opamp_pm_cycle (``benches/opamp.sp``: hold, autozero, integrate at an Inc
-       into g = 1 and at g = 1/8, and the gap); the transfer bench's one reltol 1e-5
-       comparison.
-     - op-amp met on the schematic: the smallest margin over the configurations is
-       67.7 deg; a first sizing with a larger nulling resistor was unstable in the light
-       loads of the autozero and gap configurations (-25 deg at ss_cold), which the bench
-       now covers; on the extracted layout the least is 67.2 deg at ff_hot, 70.2 deg under
-       the classic library (commit 3d85371); the block not built yet
+     - Rows opamp_pm_cycle and opamp_peak_cycle (``benches/opamp.sp``: hold, autozero,
+       integrate at an Inc into g = 1 and at g = 1/8, and the gap); the transfer bench's
+       one reltol 1e-5 comparison.
+     - op-amp met on its extracted layout under both model sets (commit COMMIT), at
+       worst 64.1 deg and 1.92 dB of peaking; a single-source loop break had missed an
+       18 deg second crossing; the block not built yet
    * - R18
      - A StrongARM's kickback of 17 to 23 fC moves the trip point by 26 mV or more
        when one input sits on a stiff source.
@@ -350,8 +348,8 @@ narrow case, and low where nothing in the design changes.
        tgate_ron 4586 ohm classic (2839 signoff), diffpair_offset_mc 1.178 mV (1.110),
        diffpair_n_offset_mc 1.561 mV (0.571), caparray_ratio_mc 0.128 % (0.0185 %),
        mirror rows 0.69 and 0.62 % (0.62 and 0.66 %); the op-amp's rows hold under both on its extracted
-       netlist (commit 3d85371), thinly under the classic library: opamp_tail 51.4 mV at
-       ss_cold, opamp_idd 59.0 uA at ff_hot, opamp_offset_mc 4.24 mV
+       netlist (commit COMMIT), thinly under the classic library: opamp_tail 51.1 mV at
+       ss_cold, opamp_idd 59.0 uA at ff_hot, opamp_pm 61.2 deg at ff_hot
    * - C1
      - A transfer input cut to fit CI holds overload too briefly to reach the
        margin, and a fast g = 1 sine moves w too little for track_g1 to see a

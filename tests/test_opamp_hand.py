@@ -8,7 +8,7 @@ import pytest
 from kit import COMBINED, mim_fF, spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
-CC_UM = 25.5                       # the Miller capacitor's side in xschem/opamp.sch
+CC_UM = 24.5                       # the Miller capacitor's side in xschem/opamp.sch
 BETA = 2.9 / (2.9 + 7.1)           # the settling bench's feedback factor
 
 OP_DECK = """* the op-amp as a follower at vcm = 0.45 V with 10 pF, tt

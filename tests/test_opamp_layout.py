@@ -66,9 +66,9 @@ def gates(cell, kind, w_nm, l_nm):
 
 
 def test_layout_follows_the_schematic(tmp_path):
-    # MN6 is the only 0.6 um gate: 16 fingers of 5 um and two dummies
-    assert len(gates(opamp.draw("opamp", SCH), "nfet", 5000, 600)) == 18
-    changed = edited(tmp_path, "name=MN6\nL=0.6\nW=80\nnf=16", "name=MN6\nL=0.6\nW=60\nnf=12")
+    # MN6 has the only 0.6 um gates of 5 um: 10 fingers and two dummies
+    assert len(gates(opamp.draw("opamp", SCH), "nfet", 5000, 600)) == 12
+    changed = edited(tmp_path, "name=MN6\nL=0.6\nW=50\nnf=10", "name=MN6\nL=0.6\nW=60\nnf=12")
     assert len(gates(opamp.draw("opamp", changed), "nfet", 5000, 600)) == 14
 
 
@@ -99,22 +99,23 @@ def test_inputs_are_wired_alike():
 
 @pytest.mark.parametrize("old, new, words", [
     ("v {xschem version=3.4.7 file_version=1.2}", "", "not an xschem schematic"),
-    ("nf=16\nmult=1\nmodel=nfet_01v8\nspiceprefix=X\n}", "nf=16\nmult=1\nmodel=nfet_01v8\n"
+    ("nf=10\nmult=1\nmodel=nfet_01v8\nspiceprefix=X\n}", "nf=10\nmult=1\nmodel=nfet_01v8\n"
      "spiceprefix=X\n", "are not closed"),
-    ("name=MN6\nL=0.6\nW=80", "name=MN6\nL=0.6\nW=eighty", "MN6 W = eighty"),
-    ("name=MN6\nL=0.6\nW=80", "name=MN6\nL=0.6\nW=80.001", "MN6 W = 80.001"),
-    ("name=MN6\nL=0.6\nW=80\nnf=16", "name=MN6\nL=0.6\nW=80\nnf=15", "off the 5 nm grid"),
+    ("name=MN6\nL=0.6\nW=50", "name=MN6\nL=0.6\nW=fifty", "MN6 W = fifty"),
+    ("name=MN6\nL=0.6\nW=50", "name=MN6\nL=0.6\nW=50.001", "MN6 W = 50.001"),
+    ("name=MN6\nL=0.6\nW=50\nnf=10", "name=MN6\nL=0.6\nW=50\nnf=15", "off the 5 nm grid"),
+    ("name=MZ\nL=2\nW=30\nnf=6", "name=MZ\nL=2\nW=25\nnf=5", "MZ has nf=5"),
     ("name=MZ\n", "name=MN6\n", "two instances are named MN6"),
     ("name=MZ\n", "name=MZ2\n", "places MZ2, which the layout does not draw"),
     ("C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MZ", "C {sky130_fd_pr/pfet_01v8.sym} "
      "1300 200 0 0 {name=MZ", "MZ is a pfet"),
     ("name=MB3\nL=1\nW=2", "name=MB3\nL=1\nW=3", "MB3 shares a row with MP7"),
     ("name=MB6\nL=1\nW=1", "name=MB6\nL=1\nW=1.5", "MB6 and MB4 share a row"),
-    ("name=MN6\nL=0.6\nW=80\nnf=16\nmult=1", "name=MN6\nL=0.6\nW=80\nnf=16\nmult=2",
+    ("name=MN6\nL=0.6\nW=50\nnf=10\nmult=1", "name=MN6\nL=0.6\nW=50\nnf=10\nmult=2",
      "multiplier of 2"),
     ("fingers=8 rows=2", "fingers=8 rows=1", "rows=1"),
     ("{mirror_nmos.sym}", "{mirror_pmos.sym}", "x2 places mirror_pmos.sym"),
-    ("W=25.5 L=25.5", "W=25.5 L=20", "square MIM unit"),
+    ("W=24.5 L=24.5", "W=24.5 L=20", "square MIM unit"),
     ("C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 200", "C {sky130_fd_pr/cap_mim_m3_1.sym} 1700",
      "not C {symbol} x y rotation flip {attributes}"),
 ])
@@ -162,7 +163,7 @@ def test_rule_script_holds_the_block_and_sees_a_missing_ring(tmp_path):
     magic.build(cell, tmp_path)
     code, out = intent(tmp_path / "opamp.gds")
     assert code == 0 and "intent opamp: pass" in out, out
-    assert "intent opamp: dummy units: note: a lone unit of 25.500 x 25.500 um" in out, out
+    assert "intent opamp: dummy units: note: a lone unit of 24.500 x 24.500 um" in out, out
 
     # every n-tap taken out: the pfets' rings are gone
     cell.name = "opamp_open"

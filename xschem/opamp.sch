@@ -7,9 +7,9 @@ E {}
 T {opamp: two-stage Miller op-amp for vcm = 0.45 V; inn is the inverting input. ibias (2 uA) into MB1 sets every current:
 MB2/MB3 give vbp for MP7 (40 uA, the second stage's load), MB4 (1 uA into MB5, the cascode bias vcas) and MB6 (1 uA into MR2/MR1, vr);
 MB2T/MB3T give vbt for the tail MT (10 uA). x1: pfet pair 80/0.35 a side, its body on the tail; x2: nmos wide-swing cascode mirror load
-of short devices, so that its pole stays far above the unity-gain frequency. MN6: second stage. Cc (1.3 pF MIM) from out through the
-triode MZ to o1. MZ's gate vr sits two nfet gate voltages above ground, so its resistance follows 1/gm6 over the corners; it is kept
-small enough that the loop stays stable with a light load.} -400 -900 0 0 0.3 0.3 {}
+of short devices, so that its pole stays far above the unity-gain frequency. MN6: second stage. Cc (1.2 pF MIM) from out through the
+triode MZ to o1. MR1 runs at about half MN6's current density, so vrm follows o1; MR2 has the length of MZ's fingers and 0.9 of their width, so MZ's
+resistance follows 1/gm6 over the corners. The long MR2 and MZ have the lower threshold that keeps vr below vdd at ss and -40 C.} -400 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1
 L=2
 W=2
@@ -75,16 +75,16 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MR2
-L=0.5
-W=0.8
+L=2
+W=4.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MR1
-L=0.5
-W=0.8
+L=0.6
+W=2.7
 nf=1
 mult=1
 model=nfet_01v8
@@ -102,8 +102,8 @@ C {diffpair_pfet.sym} 1100 -200 0 0 {name=x1 w_um=80 l_um=0.35 fingers=8 rows=2}
 C {mirror_nmos.sym} 1100 100 0 0 {name=x2 w_um=2 l_um=1 wc_um=4 lc_um=1 units=4 k=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN6
 L=0.6
-W=80
-nf=16
+W=50
+nf=10
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -117,14 +117,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MZ
-L=0.5
-W=2.5
-nf=1
+L=2
+W=30
+nf=6
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 200 0 0 {name=CC model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 200 0 0 {name=CC model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 C {devices/iopin.sym} -300 -500 0 0 {name=p0 lab=vdd}
 C {devices/iopin.sym} -300 -470 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} -300 -440 0 0 {name=p2 lab=ibias}
@@ -197,5 +197,5 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l63 lab=z}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l64 lab=vr}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l65 lab=o1}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l66 lab=vss}
-C {devices/lab_pin.sym} 1700 170 0 0 {name=l67 lab=out}
-C {devices/lab_pin.sym} 1700 230 0 0 {name=l68 lab=z}
+C {devices/lab_pin.sym} 1700 170 0 0 {name=l67 lab=z}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=l68 lab=out}

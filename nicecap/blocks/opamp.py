@@ -25,7 +25,7 @@ RING_NM = 500           # tap ring width
 ROW_X = 300             # ring inner edge to the first row's diffusion
 ROW_Y = 800             # ring inner edge to a line of rows: room for the dummy pads and the rail
 ROW_GAP = 1000          # diffusion to diffusion between rows of a line
-LINE_GAP = 4200         # line B's diffusion to line A's, in the nfet ring
+LINE_GAP = 6600         # line B's diffusion to line A's, in the nfet ring
 TOP_ROOM = 550          # highest bar of a ring to its inner edge
 WIRE = 400              # columns, tracks and jogs
 PITCH = 800             # wire to wire
@@ -55,11 +55,14 @@ def sizes(path):
 
     # devices that share a row share its finger
     d = devices
-    for name in ("MB1", "MB2", "MB2T", "MB3", "MB3T", "MB4", "MB5", "MB6", "MR1", "MR2", "MZ"):
+    for name in ("MB1", "MB2", "MB2T", "MB3", "MB3T", "MB4", "MB5", "MB6", "MR1", "MR2"):
         if d[name]["nf"] != 1:
             raise ParamError(f"{path}: {name} has nf={d[name]['nf']}; the layout draws it as "
                              f"one finger")
-    shared = [("MB2", "MB1"), ("MB2T", "MB1"), ("MB6", "MB4"), ("MR1", "MR2")]
+    if d["MZ"]["nf"] % 2:
+        raise ParamError(f"{path}: MZ has nf={d['MZ']['nf']}; the layout needs an even count, "
+                         f"so that o1 is on both ends of its row")
+    shared = [("MB2", "MB1"), ("MB2T", "MB1"), ("MB6", "MB4")]
     for name, other in shared:
         if (d[name]["w_nm"], d[name]["l_nm"]) != (d[other]["w_nm"], d[other]["l_nm"]):
             raise ParamError(f"{path}: {name} and {other} share a row, so they need one W and L")
@@ -121,11 +124,11 @@ def middle(r):
     return (r.x0 + r.x1) // 2 // 5 * 5, (r.y0 + r.y1) // 2 // 5 * 5
 
 
-def row(cell, kind, device, fingers, x0, y0, gate_bar=True):
-    """A row of `fingers` of the device's finger, with dummies."""
+def row(cell, kind, device, fingers, x0, y0, gate_bar=True, dummies=True):
+    """A row of `fingers` of the device's finger, with dummies unless told otherwise."""
     width = device.get("finger_nm", device["w_nm"])
     return draw_row(cell, kind, width, device["l_nm"], fingers, x0, y0,
-                    dummies=True, gate_bar=gate_bar)
+                    dummies=dummies, gate_bar=gate_bar)
 
 
 def bus(cell, row_, strips, y, x0=None, x1=None):
@@ -179,12 +182,14 @@ def draw(name, schematic_path):
             for i, net in enumerate(("vbt", "vbp", "vr", "vcas"))}
 
     # NFET RING
-    # line B, left to right: MB2T, MB1 and MB2, MR2 and MR1, MZ, MN6
+    # line B, left to right: MB2T, MB1 and MB2, MR2, MR1, MZ, MN6
     yb = ROW_Y
     mb2t = row(cell, "n", d["MB2T"], 1, ROW_X, yb)                     # vbt | vss
     mb12 = row(cell, "n", d["MB1"], 2, mb2t.diff.x1 + ROW_GAP, yb)     # ibias | vss | vbp
-    mr = row(cell, "n", d["MR2"], 2, mb12.diff.x1 + ROW_GAP, yb, gate_bar=False)  # vr | vrm | vss
-    mz = row(cell, "n", d["MZ"], 1, mr.diff.x1 + ROW_GAP, yb)          # o1 | z
+    mr2 = row(cell, "n", d["MR2"], 1, mb12.diff.x1 + ROW_GAP, yb)      # vr | vrm
+    mr1 = row(cell, "n", d["MR1"], 1, mr2.diff.x1 + ROW_GAP, yb)       # vrm | vss
+    # MZ is one device, no matched row, and dummies of its length would load o1 with some 60 fF
+    mz = row(cell, "n", d["MZ"], d["MZ"]["nf"], mr1.diff.x1 + ROW_GAP, yb, dummies=False)
 
     # the mirror right of the left channel, the right channel's columns right of the mirror
     load_ring = load.marks["ring"]
@@ -205,11 +210,11 @@ def draw(name, schematic_path):
     n_outer = n_inner.grown(RING_NM)
 
     # vss: a rail on the ring below line B, sources down to it
-    line = rail(cell, [mb2t, mb12, mr, mz, mn6], n_inner.x0, n_inner.x1, n_inner.y0,
-                [(mb2t, 1), (mb12, 1), (mr, 2)]
+    line = rail(cell, [mb2t, mb12, mr2, mr1, mz, mn6], n_inner.x0, n_inner.x1, n_inner.y0,
+                [(mb2t, 1), (mb12, 1), (mr1, 1)]
                 + [(mn6, i) for i in range(0, d["MN6"]["nf"] + 1, 2)])
-    for r, ends in ((mb2t, (False, True)), (mb12, (False, False)), (mr, (False, True)),
-                    (mz, (False, False)), (mn6, (True, True))):
+    for r, ends in ((mb2t, (False, True)), (mb12, (False, False)), (mr2, (False, False)),
+                    (mr1, (False, True)), (mn6, (True, True))):
         tie_dummies(cell, r, line, ends)
     # MB5's source and left dummy out to the ring's side in metal1
     pad, source = mb5.dummy_m1[0], mb5.sd_m1[0]
@@ -220,8 +225,8 @@ def draw(name, schematic_path):
 
     # diodes
     diode(cell, mb12.sd_m1[0], mb12.gate_m1)                          # MB1
-    diode(cell, mr.sd_m1[0], mr.gate_pads[0])                         # MR2
-    diode(cell, mr.sd_m1[1], mr.gate_pads[1])                         # MR1
+    diode(cell, mr2.sd_m1[0], mr2.gate_m1)                            # MR2
+    diode(cell, mr1.sd_m1[0], mr1.gate_m1)                            # MR1
     diode(cell, mb5.sd_m1[1], mb5.gate_m1)                            # MB5
 
     # ibias: MB2T's gate to MB1's, and out to the left edge in metal2
@@ -235,8 +240,11 @@ def draw(name, schematic_path):
     low = yb + 200
     vbt_bus = bus(cell, mb2t, [0], low, x0=left["vbt"] - WIRE // 2)
     vbp_bus = bus(cell, mb12, [2], low)
-    z_bus = bus(cell, mz, [1], low, x1=right["z"] + WIRE // 2)
-    o1_bus = bus(cell, mz, [0], low + 2 * BUS_W, x1=right["o1"] + WIRE // 2)
+    z_bus = bus(cell, mz, list(range(1, d["MZ"]["nf"], 2)), low, x1=right["z"] + WIRE // 2)
+    o1_bus = bus(cell, mz, list(range(0, d["MZ"]["nf"] + 1, 2)), low + 2 * BUS_W,
+                 x1=right["o1"] + WIRE // 2)
+    vrm_bus = bus(cell, mr2, [1], low, x1=mr1.sd_m1[0].x1)
+    via1(cell, mr1.sd_m1[0].x0, low + (BUS_W - VIA1_W) // 2, vertical=False)
     out_y = yb + d["MN6"]["finger_nm"] - 400 - BUS_W
     out_bus = bus(cell, mn6, list(range(1, d["MN6"]["nf"] + 1, 2)), out_y,
                   x0=right["out"] - WIRE // 2)
@@ -245,9 +253,9 @@ def draw(name, schematic_path):
     via2_at(cell, left["vbt"], middle(vbt_bus)[1])
     vbp_x = middle(mb12.sd_m1[2])[0]
     via2_at(cell, vbp_x, middle(vbp_bus)[1])
-    # on MR2's drain strip where it meets its gate: a via on the pad would crowd MR1's strip
-    vr_x, vr_y = middle(mr.sd_m1[0])[0], middle(mr.gate_pads[0])[1]
-    via1(cell, mr.sd_m1[0].x0, vr_y - VIA1_W // 2)
+    # on MR2's drain strip where it meets its gate bar
+    vr_x, vr_y = middle(mr2.sd_m1[0])[0], middle(mr2.gate_m1)[1]
+    via1(cell, mr2.sd_m1[0].x0, vr_y - VIA1_W // 2)
     via2_at(cell, vr_x, vr_y)
     # vr on to MZ's gate in metal2 above MZ
     mz_bar_x, mz_bar_y = middle(mz.gate_m1)
@@ -375,7 +383,7 @@ def draw(name, schematic_path):
 
     # out: MP7's drains
     out_top = bus(cell, t3, list(range(2, d["MP7"]["nf"] + 2, 2)), yp + (t3.w_nm - BUS_W) // 2,
-                  x0=right["out"] - WIRE // 2)
+                  x0=right["out"] - WIRE // 2, x1=right["out"] + WIRE // 2)
     via2_at(cell, right["out"], middle(out_top)[1])
 
     # LEFT AND RIGHT CHANNELS
@@ -391,15 +399,15 @@ def draw(name, schematic_path):
     cap_x0 = right["z"] + WIRE // 2 + CAP_CLEAR
     cap_y0 = load_ring.y0 + 200
     tab = draw_unit(cell, cap_x0, cap_y0, unit, False)
-    # z: MZ's drain up to the bottom plate's via2
-    z_top = middle(tab)[1]
-    vertical(cell, "m3", right["z"], middle(z_bus)[1], z_top)
-    via2_at(cell, right["z"], z_top)
-    horizontal(cell, "m2", z_top, right["z"], tab.x1, VIA2_W)
-    # out: the top plate from the out column in metal4
+    # out on the bottom plate, whose wiring to the substrate the output drives; z on the top
+    # plate, so that the node between MZ and the capacitor stays light
+    tab_y = middle(tab)[1]
+    via2_at(cell, right["out"], tab_y)
+    horizontal(cell, "m2", tab_y, right["out"], tab.x1, VIA2_W)
     plate_y = cap_y0 + unit // 2
-    via3_at(cell, right["out"], plate_y)
-    cell.paint("m4", Rect(right["out"] - 200, plate_y - 300,
+    vertical(cell, "m3", right["z"], middle(z_bus)[1], plate_y + WIRE)
+    via3_at(cell, right["z"], plate_y)
+    cell.paint("m4", Rect(right["z"] - 200, plate_y - 300,
                           cap_x0 + CONTACT_INSET + 1000, plate_y + 300))
 
     # PORTS
@@ -430,7 +438,7 @@ def draw(name, schematic_path):
     cell.label("vcas", "m3", Rect(left["vcas"] - 200, gap_y - 200, left["vcas"] + 200,
                                   gap_y + 200))
     cell.label("vr", "m2", t1_vr)
-    cell.label("vrm", "m1", mr.sd_m1[1])
+    cell.label("vrm", "m2", vrm_bus)
     cell.label("d1", "m2", d1_jog)
     cell.label("o1", "m2", o1_bus)
     cell.label("z", "m2", z_bus)
