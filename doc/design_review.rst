@@ -197,7 +197,7 @@ narrow case, and low where nothing in the design changes.
      - Rows opamp_pm_cycle and opamp_peak_cycle (``benches/opamp.sp``: hold, autozero,
        integrate at an Inc into g = 1 and at g = 1/8, and the gap); the transfer bench's
        one reltol 1e-5 comparison.
-     - op-amp met on its extracted layout under both model sets (commit COMMIT), at
+     - op-amp met on its extracted layout under both model sets (commit 3258d46), at
        worst 64.1 deg and 1.92 dB of peaking; a single-source loop break had missed an
        18 deg second crossing; the block not built yet
    * - R18
@@ -348,7 +348,7 @@ narrow case, and low where nothing in the design changes.
        tgate_ron 4586 ohm classic (2839 signoff), diffpair_offset_mc 1.178 mV (1.110),
        diffpair_n_offset_mc 1.561 mV (0.571), caparray_ratio_mc 0.128 % (0.0185 %),
        mirror rows 0.69 and 0.62 % (0.62 and 0.66 %); the op-amp's rows hold under both on its extracted
-       netlist (commit COMMIT), thinly under the classic library: opamp_tail 51.1 mV at
+       netlist (commit 3258d46), thinly under the classic library: opamp_tail 51.1 mV at
        ss_cold, opamp_idd 59.0 uA at ff_hot, opamp_pm 61.2 deg at ff_hot
    * - C1
      - A transfer input cut to fit CI holds overload too briefly to reach the

@@ -131,7 +131,7 @@ as a lone unit, to which the array rule does not apply.
 
 ## Figures
 
-`signoff run signoff/opamp.toml` on commit COMMIT, 2026-12-21, signs the op-amp off
+`signoff run signoff/opamp.toml` on commit 3258d46, 2026-12-21, signs the op-amp off
 (`SIGNOFF PASS`): DRC (KLayout and Magic), LVS, extraction, and every row on the extracted
 netlist (`build/signoff/opamp/netlists/opamp.spice`) at the five corners and over 40 samples,
 reltol 1e-4 and trtol 1. The schematic's figures beside them come from
@@ -210,7 +210,7 @@ that the bench writes in each corner's run folder, here those of the extracted r
 
 | run | netlist | runs | wall | CPU a run |
 |---|---|---|---|---|
-| `signoff run signoff/opamp.toml` (commit COMMIT) | extracted | 5 corners, 40 samples | 157 s for spec | 94 s a corner, 21 s a sample |
+| `signoff run signoff/opamp.toml` (commit 3258d46) | extracted | 5 corners, 40 samples | 157 s for spec | 94 s a corner, 21 s a sample |
 | `signoff sim signoff/crossings/opamp.toml opamp --samples 0` | extracted | 9 | about 4 min | about 95 s a run |
 | `signoff sim signoff/opamp.toml opamp --schematic --samples 0` | schematic | 5 | 14 s | about 11 s a run |
 
@@ -311,7 +311,7 @@ with 10 pF also carries the output pole and the zero of MZ, which the hand figur
 
 ## Under the classic library
 
-`python -m nicecap.classic signoff/opamp.toml opamp --samples 40` on commit COMMIT,
+`python -m nicecap.classic signoff/opamp.toml opamp --samples 40` on commit 3258d46,
 2026-12-21, reran the decks of the signoff run above (extracted netlist) with the kit's
 sky130.lib.spice in place of signoff's combined models: tt, ss and ff with the R and C corner
 of each, and tt_mm with seeds 1 to 40. Every row holds under both model sets.
@@ -361,7 +361,7 @@ op-amp must change. A classic run costs 55 to 89 s of CPU a corner and 8 to 12 s
 ## Corner crossings
 
 `signoff sim signoff/crossings/opamp.toml opamp --samples 0` (2026-12-21, outside CI, on the
-extracted netlist of commit COMMIT) ran the bench at ss with low R and C and at ff with high
+extracted netlist of commit 3258d46) ran the bench at ss with low R and C and at ff with high
 R and C, and `python -m nicecap.classic signoff/crossings/opamp.toml opamp --runs
 build/signoff/opamp.sim.opamp/spec/opamp` reran those decks under sky130.lib.spice. The
 classic library's figures stand in brackets.
