@@ -17,7 +17,7 @@ Vcm cm 0 0.45
 * OPEN LOOP
 * inverting amplifiers of gain -1 (100 Mohm each side) hold the output at 0.45, 0.15 and 0.75 V;
 * a series source at the inverting input gives the loop gain -v(f) / v(n), which is the
-* open-loop gain times 1/2; op-amp 1 is also a follower for the phase margin at beta = 1
+* open-loop gain times 1/2
 * output at 0.45 V, 10 pF
 Vr1 r1 0 0.45
 Ri1 r1 f1 100meg
@@ -185,7 +185,6 @@ foreach k 12 5 6 7 8 9
 end
 ac dec 40 10 1g
 * least margin over the crossings of each loop
-let pm_peak = 0
 foreach k 12 5 6 7 8 9
   let tv = {$vplot}.tv$k
   let ti = i(vi$k) / (1 - i(vi$k))
