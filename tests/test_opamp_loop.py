@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from kit import COMBINED, spiceinit
+from nicecap.classic import ClassicError, parse_log
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/opamp.sp"
@@ -63,8 +64,7 @@ def run(folder, name, text):
 def bench_figures(folder, cells):
     body = BENCH.read_text().split("\n", 1)[1]
     out = run(folder, "bench", "opamp bench on the stand-in\n" + header(cells) + "\n" + body)
-    return out, {k.lower(): float(v) for k, v in
-                 re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", out, re.M)}
+    return out, {k: values[-1] for k, values in parse_log(out, {}).items()}
 
 
 def loop_lines(k):
@@ -160,6 +160,11 @@ def test_cycle_figures_are_the_worst_configuration(loops):
 def test_loop_without_a_unity_crossing_reads_as_a_miss(tmp_path):
     spiceinit(tmp_path)
     (tmp_path / "cells.spice").write_text(stand_in(gm1="1n", rz="1"))
-    out, bench = bench_figures(tmp_path, ".include cells.spice")
+    body = BENCH.read_text().split("\n", 1)[1]
+    out = run(tmp_path, "bench", "opamp bench on the stand-in\n"
+              + header(".include cells.spice") + "\n" + body)
     assert "no unity crossing in loop 6" in out
-    assert bench["pm_autozero_deg"] == -999 and bench["pm_cycle_deg"] == -999
+    assert re.search(r"^pm_autozero_deg = -999\s*$", out, re.M), out[-2000:]
+    # the follower's unity-gain frequency has no crossing to find either, which voids the run
+    with pytest.raises(ClassicError, match="fu_hz"):
+        parse_log(out, {})

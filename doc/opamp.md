@@ -274,12 +274,13 @@ least margin over the crossings of Bode's return ratio of the stand-in's first
 transconductor, simulated in a second deck with that transconductor driven by a source of
 its own (within 0.5 deg), every loop's number of crossings (one loop has three), and every
 peaking with that of the same closed loop in the second deck (within 0.05 dB). A stand-in
-that never reaches unity gain must print -999.
+that never reaches unity gain must print -999, and its run is void, since the follower's
+unity-gain measure then fails.
 
 The planted fault `mz_narrow` (`tests/faults/mz_narrow.patch`, MZ with four fingers where it
 needs six) must fail opamp_peak_cycle; signoff's faults check applies it to a copy and runs
 the row. The patched op-amp's extracted netlist peaks by 3.9 to 13.6 dB over the five
-corners (`signoff run signoff/opamp.toml`, faults check, 116 s), while on its schematic
+corners (`signoff run signoff/opamp.toml` on commit 735979f, faults check, 116 s), while on its schematic
 opamp_pm_cycle still holds at every corner but ss_cold (probe deck, combined models).
 
 The tail margin is |Vds| - |Vdsat| of MT in op-amp 1. Extraction renumbers MT's fingers, so
